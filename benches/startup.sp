@@ -1,0 +1,23 @@
+* start-up from a 10 us supply ramp, EN tied to VDDH, trim code 8
+.include ip/vdc.sp
+.include benches/lib/loads.sp
+vsup vddh 0 pwl(0 0 10u {vdd})
+xdut vddh 0 vddh 0 0 0 vddh test_en tck tdi vout atest vdc
+rtesten test_en 0 50
+rtck tck 0 50
+rtdi tdi 0 50
+vbias vbias 0 5
+iload vbias iref {iload}
+xload vout 0 iref sram_load
+xtester atest 0 tester
+.control
+tran 20n 120u 0 50n
+let vfinal = v(vout)[length(v(vout)) - 1]
+let outside = abs(v(vout) - vfinal) gt (0.02 * vfinal)
+let settle = vecmax(time * outside) * 1e6
+meas tran vout_peak max v(vout)
+echo "settle_us = $&settle"
+echo "vout_final = $&vfinal"
+echo "vout_peak = $&vout_peak"
+.endc
+.end
