@@ -119,9 +119,9 @@ Second review
      - TEST_EN raised just after EN, while VOUT still rises, leaves the controller's flops in
        any state with no clear.
      - minor
-     - TEST_EN must stay low until 50 us after both VDDH and EN are up. The port rule and the
-       tester procedure say so.
-     - The datasheet's tester procedure. The ``modes`` bench raises TEST_EN 60 us after power-up.
+     - TEST_EN must stay low until 50 us after both VDDH and EN are up. The README's port rule
+       says so, and the datasheet's tester procedure will repeat it.
+     - The port rule in the README. The ``modes`` bench raises TEST_EN 60 us after power-up.
    * - 5
      - The ATEST accuracy is judged without mismatch, which dominates a buffer's error.
      - serious

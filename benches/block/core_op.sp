@@ -1,5 +1,5 @@
 * vdc_core with vdc_refdiv, operating point and saturation margins at tt
-.include /tmp/vdc_hdr/tt.spice
+.include ../../build/models/tt.spice
 .include ../../ip/vdc_core.sp
 .include ../../ip/vdc_refdiv.sp
 

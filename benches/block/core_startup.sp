@@ -1,5 +1,5 @@
 * vdc_core with vdc_refdiv, VDDH ramp from 0 to 3.0 V in 10 us at tt
-.include /tmp/vdc_hdr/tt.spice
+.include ../../build/models/tt.spice
 .include ../../ip/vdc_core.sp
 .include ../../ip/vdc_refdiv.sp
 

@@ -1,4 +1,4 @@
-* vdc_testbuf mismatch bench: DC error at tt for one seed (set rndseed in .spiceinit)
+* vdc_testbuf mismatch bench: DC error at tt for one seed (add .option seed=N)
 .include ../../build/models/tt_mm.spice
 .include ../../ip/vdc_testamp.sp
 .include ../../ip/vdc.sp

@@ -1,14 +1,15 @@
-# Block benches of the test path
+# Block benches
 
-The benches in benches/block include the tt model header and run from their own folder with `ngspice -b test_NAME.sp`. For the other corners we ran copies with the header and the parameters changed:
+The benches in benches/block include a model header from build/models and run from their own folder with `ngspice -b NAME.sp`. `make models` writes the headers from the PDK's continuous models. For the other corners we run copies with the header and the parameters changed:
 
 | Corner | Header | .temp | IBTB |
 |---|---|---|---|
-| tt | /tmp/vdc_hdr/tt.spice | 27 | 1u |
-| slow | /tmp/vdc_hdr/slow.spice | -40 | 0.39u |
-| fast | /tmp/vdc_hdr/fast.spice | 125 | 3.1u |
+| tt | build/models/tt.spice | 27 | 1u |
+| slow | build/models/slow.spice | -40 | 0.39u |
+| fast | build/models/fast.spice | 125 | 3.1u |
+| tt with mismatch | build/models/tt_mm.spice | 27 | 1u |
 
-Every bench sweeps VDDH over 3.0 and 5.5 V itself, so the slow and fast runs also cover the crossings. None of these cells uses res_xhigh_po, so no length repair is needed.
+Every bench sweeps VDDH over 3.0 and 5.5 V itself, so the slow and fast runs also cover the crossings. The core and the reference divider hold res_xhigh_po, whose temperature coefficient ngspice drops, so their block benches are only good at 27 C. At other temperatures use the repaired netlists in build/CORNER.
 
 ## Comparisons in the control language
 
@@ -16,4 +17,4 @@ In a `let` line, `>` and `<` are taken as output redirection. An early version o
 
 ## Mismatch seeds
 
-With `set rndseed=N` in the run folder's .spiceinit, the draws of the tt_mm header were still different on every run, both for the test buffer and for a one-resistor deck with agauss. The variable was set (echo showed it), and sgauss in the control section did repeat, but the draws made while the deck is parsed did not. Adding `setseed`, a call of sgauss in .spiceinit, `-D rndseed=N` or a private spinit did not help either. Until this is solved, a "20 seed" run on this machine is 20 random samples, which is still a fair estimate of the spread but is not repeatable.
+`set rndseed=N` in the run folder's .spiceinit did not make the draws of the tt_mm header repeat. The draws made while the deck is parsed follow `.option seed=N` in the deck instead, which gives the same values on every run (checked on a one-resistor deck with agauss, twice with seed 7 and once with seed 8). The mismatch figures in vdc_testbuf.md that predate this were taken as 20 random draws and are not repeatable. signoff's own sample runs set the seed for each sample.

@@ -1,0 +1,95 @@
+# ISSEL-VDC
+
+ISSEL-VDC is a hard-macro voltage-down converter for SKY130. It takes a 3.0 to 5.5 V pad supply and makes the 1.8 V rail (1.62 to 1.98 V) of an SRAM, for 0 to 5 mA with 200 pF of outside decoupling. The reference has no bandgap and no bipolar device: a cascoded beta-multiplier sets a current that rises with temperature, and that current through a long NMOS stacked on a wide one gives VREF = 2VT plus an overdrive. A production tester reaches the macro through a serial test mode that can switch on a 1 mA sink and bring VREF or the feedback voltage out on ATEST.
+
+Every block is a hand-written SPICE subcircuit on the PDK's g5v0d10v5 devices and passives (ip/), and the test-mode controller is SystemVerilog synthesised to sky130_fd_sc_hd cells (rtl/). Nothing is drawn yet, so every figure below is tagged schematic.
+
+```
+EN, TRIM[3:0] --> vdc_inbuf --+-- enables ------------------------------+
+                              |                                          | tap select
+VDDH --> vdc_core --VREF--> vdc_refdiv --VREFD--> vdc_ea --PG--> vdc_out --> VOUT
+             | IBEA, IBTB                  ^  VFB  (Cc from VOUT)    |  divider, 1 mA sink
+             +-----------------------------+-------------------------+
+VREF, VFB --> vdc_testmux --> vdc_testbuf --> ATEST
+TEST_EN, TCK, TDI --> vdc_ctrl (1.8 V, powered from VOUT) --> 3 x vdc_ls --> SEL, BUF_EN, SINK_EN
+```
+
+## Results
+
+RESULTS
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDH | supply | 3.0 to 5.5 V | pad supply of every analog block |
+| VSS | ground | 0 V | ground and substrate |
+| EN | input | VDDH logic | high enables the converter, low turns it off and clears the controller |
+| TRIM0 to TRIM3 | input | VDDH logic, static | feedback tap, found by the trim search and then tied |
+| TEST_EN | input | 1.8 V logic | high allows test mode, low clears the controller |
+| TCK, TDI | input | 1.8 V logic | shift clock (rising edge, 10 MHz at most) and serial data |
+| VOUT | output | 1.8 V | SRAM rail, 0 to 5 mA |
+| ATEST | output | 0 to VDDH | VREF or VFB in test mode, high impedance otherwise |
+
+TEST_EN must stay low while VDDH ramps, while EN is low, and until 50 us after both VDDH and EN are up. The controller runs from VOUT, so before then its flops may hold any state, and only TEST_EN low clears them.
+
+## Test mode
+
+A word is four bits on TDI, taken on rising TCK edges, key bit first. The word only takes effect if its key bit is 1, and it takes effect on the fourth edge. Dropping TEST_EN clears the controller at once, so a partial word is lost.
+
+| Bit | Order | Name | When 1 |
+|---|---|---|---|
+| 3 | first | key | the word is taken |
+| 2 | second | SINK_EN | 1 mA sink on VOUT |
+| 1 | third | BUF_EN | test buffer drives ATEST |
+| 0 | last | SEL | VFB on ATEST (0 selects VREF) |
+
+For example, the tester reads VREF with 1, 0, 1, 0, reads VFB with 1, 0, 1, 1, switches on the sink alone with 1, 1, 0, 0 and turns everything off with 1, 0, 0, 0. ATEST needs about WAIT us to settle into the tester's 1 MOhm and 50 pF.
+
+## Reference core
+
+The core is a cascoded beta-multiplier with K = 8 and its resistor R in res_xhigh_po, and a VREF branch that takes two mirror units (2 I_ref) through M13 (long) stacked on M8 (wide).
+
+| Device | W/L (um) | Role |
+|---|---|---|
+| M1 | 8/2 | unit NMOS, near weak inversion |
+| M2 | 8 x 8/2 | K device, 3 x 3 common centroid around M1 |
+| R | res_xhigh_po_0p69, l = 25.5 | about 80 kOhm, one segment |
+| M3, M4 | 16/1 | NMOS cascodes |
+| M5, M6, M7, M14, M15 | 8/4 per unit | PMOS mirror (M7 two units for the VREF branch) |
+| M9, M10, M11 | 8/1 per unit | PMOS cascodes |
+| M13 | 1.15/5 | sets the overdrive, sized for equal VREF at -40 C and 125 C |
+| M8 | 40/2 | threshold device |
+
+A hand calculation uses R = 80 kOhm. M1 and M2 run in moderate inversion, so the weak-inversion form I_ref = n U_T ln K / R with n = 1.4 gives 0.94 uA. With M13's threshold (1.08 V with body effect) and M8's (0.80 V), and M13's overdrive from the plan's equation, 2(1 - 1/sqrt K) sqrt(2/(beta1 beta13)) / R = 0.31 V (mobility taken from M13's gm at the operating point), VREF comes to 2.19 V.
+
+| Corner | I_ref | VREF | VREFD |
+|---|---|---|---|
+| hand, 27 C | 0.94 uA | 2.19 V | 1.42 V |
+| tt, 27 C, 5.0 V | 0.979 uA | 2.229 V | 1.449 V |
+
+The tt row is from benches/block/core_op.sp (schematic). The other corners' values are in the drift bench of the sign-off run.
+
+## Using it
+
+The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool, which judges the figures against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which CI prints on every run.
+
+| Command | What it does |
+|---|---|
+| `make function` | builds the controller netlist and the per-corner netlists, then runs the main job: the whole macro at the typical corner (trim search, power-up, load changes, test mode) |
+| `make check` | builds, runs the unit tests, then `signoff run signoff/vdc.toml` over every row and corner |
+
+`.ci/run` installs what is missing and then calls `make check`. `make models` writes the model headers that the block benches in benches/block include.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| ip | one SPICE subcircuit per block, and the top cell vdc.sp |
+| rtl | the test-mode controller |
+| benches | top-level benches, one per figure, and the Python that writes the command benches |
+| benches/block | block benches, run by hand from their folder |
+| scripts | controller synthesis, res_xhigh_po length repair, model headers |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | the design review and the design notes of each block |
+| tests | unit tests of the scripts that compute figures |
