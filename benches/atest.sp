@@ -16,7 +16,8 @@ iload vbias iref 0
 xload vout 0 iref sram_load
 xtester atest 0 tester
 .control
-tran 20n 100u 0 50n
+* start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
+tran 20n 100u 0 50n uic
 meas tran atest_avg avg v(atest) from=95u to=100u
 meas tran vref_avg avg v(xdut.vref) from=95u to=100u
 let err = abs(atest_avg - vref_avg) * 1000

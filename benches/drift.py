@@ -37,7 +37,7 @@ def main():
                 BODY.format(vdd=corner.vdd),
                 ".control",
                 "set num_threads=1",
-                "tran 20n 40u 0 100n",
+                "tran 20n 40u 0 100n uic",
                 "meas tran vref_end avg v(vref) from=35u to=40u",
                 "meas tran vrefd_end avg v(vrefd) from=35u to=40u",
                 "meas tran ibea_end avg i(vibea) from=35u to=40u",

@@ -13,7 +13,8 @@ iload vbias iref 0
 xload vout 0 iref sram_load
 xtester atest 0 tester
 .control
-tran 20n 130u 0 50n
+* start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
+tran 20n 130u 0 50n uic
 meas tran vout_off max v(vout) from=20u to=30u
 meas tran vout_peak max v(vout) from=30u to=130u
 meas tran vout_final avg v(vout) from=125u to=130u

@@ -36,7 +36,7 @@ def stimulus(corner):
 
 def control(corner):
     half = corner.vdd / 2
-    lines = [f"tran 20n {STOP_US}u 0 50n"]
+    lines = [f"tran 20n {STOP_US}u 0 50n uic"]
     for name, (start, stop) in QUIET.items():
         lines += [f"meas tran vout_{name} avg v(vout) from={start}u to={stop}u",
                   f"echo \"vout = $&vout_{name}\""]

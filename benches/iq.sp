@@ -11,7 +11,8 @@ iload vbias iref {iload}
 xload vout 0 iref sram_load
 xtester atest 0 tester
 .control
-tran 20n 160u 0 100n
+* start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
+tran 20n 160u 0 100n uic
 meas tran idd avg i(vsup) from=130u to=160u
 meas tran vout_settled avg v(vout) from=130u to=160u
 let iq = -idd * 1e6

@@ -11,7 +11,8 @@ iload vbias iref pwl(0 0 70u 0 71u 5m 110u 5m 111u 0)
 xload vout 0 iref sram_load
 xtester atest 0 tester
 .control
-tran 10n 150u 0 20n
+* start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
+tran 10n 150u 0 20n uic
 meas tran vout_before avg v(vout) from=65u to=70u
 meas tran vout_min min v(vout) from=70u to=110u
 meas tran vout_max max v(vout) from=110u to=150u

@@ -70,7 +70,8 @@ iload vbias iref 0
 xload vout 0 iref sram_load
 xtester atest 0 tester
 .control
-tran 20n 150u 0 50n
+* start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
+tran 20n 150u 0 50n uic
 meas tran supply find v(vddh) at=150u
 let half = supply / 2
 meas tran sink_early max v(xdut.sink) from=0 to=64u

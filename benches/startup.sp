@@ -11,7 +11,8 @@ iload vbias iref {iload}
 xload vout 0 iref sram_load
 xtester atest 0 tester
 .control
-tran 20n 120u 0 50n
+* start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
+tran 20n 120u 0 50n uic
 let vfinal = v(vout)[length(v(vout)) - 1]
 let outside = abs(v(vout) - vfinal) gt (0.02 * vfinal)
 let settle = vecmax(time * outside) * 1e6

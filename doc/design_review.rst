@@ -71,7 +71,7 @@ First review
      - EN cycled while TEST_EN is high lets the sink or buffer come on during the next start-up.
      - minor
      - The controller is cleared while EN is low, the level shifters default low and are gated
-       by EN, and the datasheet requires TEST_EN low during power-up and EN cycles.
+       by EN, and the port rule in the README requires TEST_EN low during power-up and EN cycles.
      - ``modes`` (rows ``modes_no_enable`` and ``modes_word_taken``)
    * - 9
      - A test sink mirrored from I_ref would draw 0.39 to 3.1 mA over the corners.
