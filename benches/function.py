@@ -70,7 +70,7 @@ def main():
         corner = vdcsim.Corner()
         code, table = vout_trim.trim_search(corner)
         supply, test_en, tck, tdi, load = stimulus(corner)
-        body = vdcsim.macro(supply, code, test_en=test_en, tck=tck, tdi=tdi, iload=load)
+        body = vdcsim.LOGIC_OPTIONS + "\n" + vdcsim.macro(supply, code, test_en=test_en, tck=tck, tdi=tdi, iload=load)
         text = vdcsim.deck(corner, "power-up, load changes and test mode", corner.netlist_at(corner.temp),
                            corner.temp, body, control(corner))
         figures = vdcsim.run(corner, "function", text,

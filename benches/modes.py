@@ -69,6 +69,8 @@ vbias vbias 0 5
 iload vbias iref 0
 xload vout 0 iref sram_load
 xtester atest 0 tester
+* a tighter truncation error keeps the controller's flops from missing a TCK edge
+.option trtol=1
 .control
 * start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
 tran 20n 150u 0 50n uic

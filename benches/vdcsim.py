@@ -173,6 +173,11 @@ def alter_code(code):
     return "\n".join(f"alter @etrim{bit}[gain] = {(code >> bit) & 1}" for bit in range(4))
 
 
+# Benches that clock the controller need a tighter truncation error. With the default
+# trtol, the trapezoidal steps through a TCK edge can leave a bit-counter flop set.
+LOGIC_OPTIONS = ".option trtol=1"
+
+
 def deck(corner, title, netlist, temp_c, body, control):
     root = Path(__file__).resolve().parents[1]
     return "\n".join([

@@ -22,3 +22,9 @@ Yosys' `check -assert` first reported the outputs as undriven, because the mappe
 The RTL passed a self-checking Icarus bench (iverilog -g2012, kept outside the repository) with 0 failures. It checks the outputs after reset, clocking while cleared, seven accepted words, one ignored word, that the outputs hold while a word is shifted, both clears and a dropped partial word. Four planted slips (load on the third edge, key ignored, bits reversed, EN clear removed) each made it fail.
 
 benches/block/test_ctrl.sp simulates the gate-level netlist in ngspice at tt and 1.8 V, with TCK at 10 MHz and every input driven through 50 ohm with 1 ns edges. It sends 1011, 0110 (key 0), 1100, clears with TEST_EN, sends 1111 and then clears with EN. All nine checks passed. SEL stayed below 1.2 mV before the first word and above 1.799 V while it was held high. Changing one expected value made it report one failure. The bench needs build/vdc_ctrl.sp, so run the script first.
+
+## Missed counter clear at the slow corner
+
+The first sign-off run gave one test-mode error in the `function` bench at slow. After the fourth edge of the word 1, 1, 0, 0 the bit counter read 2 instead of 0, so the next word was framed two bits late and SINK_EN stayed on. The counter's high bit had kept its 1 while every other flop took its new value within the same nanosecond of the TCK edge.
+
+The same netlist alone (ss, -40 C, VDDL at 1.82 V, TCK at 1.62 V, the function bench's four words) showed it with a 1 ns or coarser maximum step and trapezoidal integration, and it went away with a 0.1 ns step, with Gear integration, with reltol = 1e-4 and with trtol = 1. The netlist itself is therefore sound, and the miss came from the simulator's truncation error through the flop's internal transitions. Every bench that clocks the controller (`function`, `modes` and `atest`) now sets `.option trtol=1`. The hold margin of the routed controller will be judged by the flow.
