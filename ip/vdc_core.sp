@@ -60,6 +60,11 @@ xm11b VREF pcasc p7 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd
 xm13 VREF VREF n8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.15 l=5 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 * W/L 20, near threshold at 2 uA
 xm8 n8 n8 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* VREF hold, about 0.5 pF
+* The start-up kick drives every mirror several times over I_ref for about 100 ns,
+* which lifted the bare VREF node by 0.65 V. IBEA keeps that burst, which the error
+* amplifier needs to wake early.
+xcref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * IBEA output, 2 units
 xm14a p14 pgate VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

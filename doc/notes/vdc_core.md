@@ -32,4 +32,50 @@ R is now one 0.69 x 25.5 um segment with the same resistance, heads included, an
 
 A 10 us supply ramp now lands in the intended state at all 96 points of tt, slow and fast, 3.0 to 5.5 V and -40 to 125 C, with the bench's 100 ns step and with a 40 ns step. So does ENH rising at 20 us at both supply and temperature extremes. VREF spans 2.211 to 2.302 V, and the drift is 106, 124 and 148 ppm/C at tt, slow and fast. With a 200 ns step, two points ended with vdc_refdiv's taps at kV and VREF clamped by junctions at -0.95 V or 5.95 V while the core kept its normal current. The divider's twenty series segments carry the same hazard.
 
-VREF overshoots during start-up, to 2.95 V on the supply ramp and to 4.9 V when ENH rises with VDDH at 5.5 V. It did so before this change as well.
+VREF overshot during start-up, to 2.95 V on the supply ramp and to 4.9 V when ENH rises with VDDH at 5.5 V. The next section covers the fix.
+
+## VREF spike at start-up
+
+On a 10 us ramp to 5.5 V at tt, VREF jumped to 2.89 V at 6.46 us and was back inside 2 % of 2.231 V by 6.6 us. The start-up sense lets kick rise slowly while VDDH climbs, and the injector pulls pgate down before the NMOS side has any current. ngate is charged from ncasc through Rn (about 270 kOhm into some 300 fF of gates), so it lags pgate by about 100 ns. During that time every PMOS mirror runs at several times I_ref until ngate is high enough for MS3 to pull kick down. The VREF node itself carried only a few tens of fF, so the VREF branch passed the whole burst on as a 0.65 V step.
+
+The burst itself turned out to be useful. The whole-macro startup bench showed that the error amplifier relies on the extra IBEA to take control of PG early, so every change that made the core wake later or softer made VOUT worse at 5.5 V, even where VREF itself became clean. We now keep the start-up as it was and hold VREF with a 0.5 pF cap_mim_m3_1 (16 x 16 um). The branch sees the burst as about 0.3 pC, and its own time constant rises only to about 100 ns.
+
+The attempts, with the 5.5 V tt ramp unless noted:
+
+| Change | VREF peak | Other effect |
+|---|---|---|
+| first cut | 2.89 V | macro VOUT peak 2.241 V at 5.5 V, 0 mA |
+| MS4 at 0.42/20 | 2.45 V | core wakes at 7.2 us instead of 6.4 us |
+| kick as a diode, MS4 a 1:1 to 10:1 copy of the sense current | no spike | VREF settles at 25 to 40 us at slow, 3.0 V, because the core creeps at tens of nA. Macro VOUT peak 3.12 V at slow, 5.5 V |
+| MS3 gate on ncasc | 2.68 V | macro VOUT peak 2.41 V |
+| 0.5 pF across Rn, with MS4 at 0.42/20 | 2.41 V | no gain over MS4 alone |
+| NMOS on VREF pulling kick down, 0.42/1 | no spike | macro VOUT peak 4.0 V and settling 81 us at tt, 5.5 V |
+| the same with a diode under it | 2.43 V, 2.71 V at slow | |
+| 0.5 pF on VREF (kept) | no spike | VREF settling within 0.5 us of the first cut |
+
+The block bench core_startup.sp, with the corner's models and netlists:
+
+| Corner | Supply | VREF peak | 2 % band from |
+|---|---|---|---|
+| tt, 27 C | 5.5 V | 2.251 V (line step at 10 us) | 6.6 us |
+| tt, 27 C | 3.0 V | no overshoot | 10.9 us |
+| slow, -40 C | 3.0 V | no overshoot | 12.4 us |
+| slow, -40 C | 5.5 V | 2.326 V (line step) | 7.3 us |
+| fast, 125 C | 5.5 V | 2.282 V (line step) | 6.0 us |
+| fast, 125 C | 3.0 V | 2.275 V (line step) | 9.6 us |
+
+In the first cut slow at 3.0 V peaked at 2.80 V and reached the band at 11.9 us, and slow at 5.5 V peaked at 3.09 V. Note that ENH rising with VDDH already at 5.5 V still overshoots, to 3.30 V instead of 4.94 V, because the sense current is then largest and the kick lasts longest.
+
+The whole-macro startup bench, first cut against now (VOUT peak at 5.5 V and 0 mA, and the longest settling of the four points):
+
+| Corner | VOUT peak before | VOUT peak now | Settling before | Settling now |
+|---|---|---|---|---|
+| tt | 2.241 V | 2.155 V | 24.3 us | 24.5 us |
+| slow | 1.961 V | 1.841 V | 30.8 us | 31.4 us |
+| fast | 3.144 V | 3.059 V | 20.2 us | 19.9 us |
+
+The VOUT peak at tt and fast is still over the 1.98 V limit. It comes from the error amplifier and output stage while the core wakes, and the reference no longer adds to it. The drift is 105.7, 123.6 and 148.1 ppm/C at tt, slow and fast (105.7, 125.5 and 148.5 at 5.0 V), so the hold cap and the divider change moved it by less than 1 ppm/C.
+
+## Divider in two segments
+
+In the atest bench at the slow corner, mismatch seed 14 started from an op with the vdc_refdiv taps between -400 V and -7.6 kV, VREF clamped at -0.92 V, and ATEST at 0 V. The last of the twenty 70 um units carried 7.6 kV, where the behavioural body is negative. A rerun of the same deck without signoff's hsa compatibility mode found the right op, so the outcome depends on the solver's path, but nodesets reproduce the state. vdc_refdiv now has one 490 um segment above VREFD and one 909 um segment below it. The lengths keep the unit body, and the ratio moved by 33 ppm. An NMOS and a PMOS with their gates off hold VREFD between VSS and VREF with their drain junctions. The NMOS junction is on VSS and the PMOS well is on VREF. We first tried the kit's pw2nd and pd2nw diodes, but an op with the pd2nw diode put VREFD 0.1 V high at tt, so the clamps are device junctions. Nodesets of VREFD at plus or minus 2.8 kV now return to the zero state at the slow corner with seed 14. The layout can still draw each leg as units in series, but the extracted netlist will then bring back the free nodes, so it needs the same check.
