@@ -52,7 +52,7 @@ In the whole macro (signoff benches atest and atest_loop):
 | slow | 0.20 mV | 4.65 mV, worst of the 16 seeds that took the word | 67.6 deg | 435 kHz |
 | fast | 0.86 mV | 6.61 mV, worst of all 20 | 67.9 deg | 752 kHz |
 
-In the other seeds the test controller got the word wrong. Either BUFEN never rose and ATEST stayed near 0 V, or SEL came up and ATEST showed VFB (slow seed 8). Which seeds fail moves with tiny changes elsewhere in the macro, and with ngspice's compatibility mode. Note that signoff runs with ngbehavior=hsa, so a rerun by hand needs it in .spiceinit to reproduce them.
+In the other seeds the test controller got the word wrong. Either BUFEN never rose and ATEST stayed near 0 V, or SEL came up and ATEST showed VFB (slow seed 8). Which seeds fail moves with tiny changes elsewhere in the macro, and with ngspice's compatibility mode. Note that signoff runs with ngbehavior=hsa, so a rerun by hand needs it in .spiceinit to reproduce them. The cause was the simulator's truncation error through the controller's flops (see the controller's note). With `.option trtol=1` in the atest bench, `signoff sim signoff/vdc.toml atest --corner slow` took the word in all 20 seeds, and the worst error was 4.65 mV.
 
 Mismatch at the block level was run with benches/block/test_testbuf_mm.sp at tt (VDDH 3.0, 5.0 and 5.5 V, IN 1.3 to 2.6 V) over seeds 1 to 20, set with `.option seed=N`. The worst |OUT - IN| was 4.68 mV and the mean 1.58 mV. The first cut gave 2.13 mV and 1.06 mV over the same seeds. The pair now runs at a lower gm/I, so the mismatch of the load and of the pair's current factor is referred to the input with more gain.
 
