@@ -1,12 +1,14 @@
 # False operating points of the res_xhigh_po model
 
-The body resistance of the PDK's res_xhigh_po model carries a voltage coefficient of -1e-3 per volt, so a segment's resistance falls to zero near 1 kV across it. The netlist then has solutions with the divider taps at kilovolts, VREF clamped by junctions near -0.9 V and VOUT anywhere from -0.5 V to VDDH. ngspice reaches them in two ways.
+The body resistance of the PDK's res_xhigh_po model carries a voltage coefficient of -1e-3 per volt, so a segment's resistance falls to zero near 1 kV across it. The netlist then has solutions with the divider taps at kilovolts, VREF clamped by junctions near -0.9 V and VOUT anywhere from -0.5 V to VDDH. ngspice reached them in two ways while the reference divider was a string of twenty units with free nodes between them.
 
 | Case | Where it was seen | Fix |
 |---|---|---|
 | Operating point at t = 0 of a power-up transient, all sources at 0 V | `enable` at slow, 3.0 and 5.5 V: VREFD at -2815 V, VOUT at -0.42 V and 5.50 V | every power-up transient runs with `uic`, so it starts from all nodes at 0 V |
-| Dynamic gmin stepping after direct Newton iteration fails | `vout_trim` at tt, 125 C and 4.0 V: VOUT at 4.00 V; mismatch sample 1 aborted with a 1.6e169 power | `gminsteps=0` in the sign-off options, so ngspice falls back to source stepping, which ramps the supplies from zero as a power-up does |
+| Dynamic gmin stepping after direct Newton iteration fails | `vout_trim` at tt, 125 C and 4.0 V: VOUT at 4.00 V, and mismatch sample 1 aborted with a 1.6e169 power | vdc_refdiv is now two long segments with junction clamps on VREFD (see the core's note), so there are no free nodes left to wander |
 
-Both cases appeared only in sign-off runs, whose ngspice runs in the HSPICE-compatible mode (`hs a`). The same decks run by hand without that mode converged to the intended state, so a block bench must set `set ngbehavior=hsa` in the run folder's .spiceinit to see them.
+Both cases appeared only in sign-off runs, whose ngspice runs in the HSPICE-compatible mode (`hs a`). The same decks run by hand without that mode converged to the intended state, so a hand rerun needs `set ngbehavior=hsa` in the run folder's .spiceinit to see them.
 
-After the fix, `signoff sim signoff/vdc.toml enable --corner slow` gave 1.827 and 1.839 V peaks, and the failing deck of sample 1 printed all eight VOUT points between 1.8406 and 1.8434 V.
+We first replaced gmin stepping with source stepping (`gminsteps=0`), which fixed both vout_trim decks above. The next sign-off run showed that it is worse elsewhere. Direct Newton iteration fails at nearly every point of the `line` sweep at slow, and source stepping then either failed or returned states with VREFD 0.1 to 0.3 V low, so the line regulation read 632 mV and one vout_trim point read 1.55 V. Dynamic gmin stepping with the new divider gave sane values at all 51 points of that sweep and in every vout_trim deck of tt, slow and mismatch samples 1, 7 and 18, so the sign-off options are back to `itl1=500` alone.
+
+After the `uic` change, `signoff sim signoff/vdc.toml enable --corner slow` gave 1.827 and 1.839 V peaks.
