@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Sheet resistance of the reference divider's bottom unit at the corner, as the repaired netlist gives it.
+"""Sheet resistance of the reference divider's lower leg at the corner, as the repaired netlist gives it.
 
-The unit's squares come from its drawn size in ip/vdc_refdiv.sp (the 25 C lengths), and its
-body voltage from the corner's netlist, whose lengths carry the temperature repair.
-The unit sits at VSS and carries 10 nA, so the body's voltage and substrate terms stay at 1.
+The leg's squares come from its drawn size in ip/vdc_refdiv.sp (the 25 C length), and its
+body voltage from the corner's netlist, whose length carries the temperature repair.
+The leg sits at VSS and carries 10 nA, so the body's voltage and substrate terms stay at 1.
 """
 
 import re
@@ -13,7 +13,7 @@ from pathlib import Path
 import vdcsim
 
 CURRENT_A = 1e-8
-UNIT = "xrl13"
+UNIT = "xrlower"
 SOURCE = Path(__file__).resolve().parents[1] / "ip" / "vdc_refdiv.sp"
 
 
@@ -36,7 +36,7 @@ def main():
             raise vdcsim.BenchError(f"no {UNIT} in {SOURCE}")
         count = squares(line)
         deck = "\n".join([
-            "* one reference-divider unit",
+            "* reference-divider lower leg",
             f".include {corner.header}",
             f".include {corner.netlist}",
             f".temp {corner.temp:g}",
