@@ -31,8 +31,8 @@ Xin_fb0 fold_fb VFB src_fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2
 Xin_fb1 fold_fb VFB src_fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xin_ref0 fold_ref VREFD src_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xin_ref1 fold_ref VREFD src_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* degeneration sets gm near 10 uS whatever the bias
-Xdegen src_fb src_ref VSS sky130_fd_pr__res_high_po_0p35 l=70
+* degeneration sets gm near 3 uS whatever the bias
+Xdegen src_fb src_ref VSS sky130_fd_pr__res_high_po_0p35 l=390
 
 * folded cascode
 Xtop_fb0 fold_fb bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -48,9 +48,8 @@ Xnc_ref amp casc_n mid_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1
 Xnm_fb mid_fb mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xnm_ref mid_ref mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller capacitor, 22.5 pF
-Xcc0 VOUT amp sky130_fd_pr__cap_mim_m3_1 w=75 l=75
-Xcc1 VOUT amp sky130_fd_pr__cap_mim_m3_1 w=75 l=75
+* Miller capacitor, 5.6 pF
+Xcc0 VOUT amp sky130_fd_pr__cap_mim_m3_1 w=53 l=53
 
 * PG follower in its own n-well
 * wide so that its VSG stays near threshold at 5 mA
@@ -59,6 +58,14 @@ Xfollow VSS amp PG PG sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=36.
 * follower bias, floor plus sense current
 Xfloor0 follow_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfloor1 follow_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfloor2 follow_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfloor3 follow_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfloor4 follow_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfloor5 follow_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfloor6 follow_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfloor7 follow_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfloor8 follow_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfloor9 follow_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xsns_dio0 ISNS ISNS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xsns_dio1 ISNS ISNS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xsns_out follow_p ISNS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -106,28 +113,60 @@ Xshunt_dio shunt_g shunt_g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.2
 Xshunt VOUT shunt_g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=36.25 pd=202.3 ps=252.9
 
 * undervoltage boost
-Xuv_fb0 uv_y VFB uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xuv_fb1 uv_y VFB uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xuv_fb2 uv_y VFB uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xuv_fb3 uv_y VFB uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xuv_sink uv_x uv_y uv_lim VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* limiter, so that a VOUT far below target cannot slew amp faster than the overvoltage path can stop it
-Xuv_limit0 uv_lim IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xuv_limit1 uv_lim IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xuv_limit2 uv_lim IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xuv_limit3 uv_lim IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xuv_bias uv_y bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a plain pair follows VFB without a slow internal node, and its 2:1 split against a half-tail dead zone trips about 25 mV below VREFD
+Xuv_fb0 VDDH VFB uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xuv_fb1 VDDH VFB uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xuv_det uv_z VREFD uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xuv_dz uv_z bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xuv_dio uv_z uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xuv_pm0 uv_m uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xuv_pm1 uv_m uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xuv_nd uv_m uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xuv_out amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_tail0 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail1 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail2 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail3 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail4 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail5 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail6 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail7 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail8 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail9 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail10 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail11 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail12 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail13 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail14 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_tail15 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_dz uv_z bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* uv_z clamp
+* the dead-zone surplus leaves through Xuv_cl, which holds uv_z only a few UT short of turning Xuv_dio on
+Xuv_ra uv_ra uv_ra VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xuv_rb uv_rb uv_rb uv_ra VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_rn uv_rb IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_cl VSS uv_rb uv_z VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* short mirror devices keep uv_z and uv_m light, since their swing sets the delay
+Xuv_dio uv_z uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xuv_pm0 uv_m uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_pm1 uv_m uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* uv_m is drained at once when the trip ends, so that the boost leaves no tail on amp
+Xuv_drain0 uv_m IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_drain1 uv_m IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_nd uv_m uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xuv_out0 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_out1 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_out2 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_out3 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_out4 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_out5 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_out6 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_out7 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VREFD filter
 * holds VREFD against kickback from the boost detectors, whose gates it drives through megohms
 Xvrefd_c VREFD VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* bias-ready hold
+* amp and PG are held at VDDH until a bias copy has charged bias_ok, because an unbiased OTA leaves amp riding on VOUT through Cc and VOUT then follows the supply ramp
+Xok_up bias_ok bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xok_c bias_ok VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xhold_amp amp bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhold_pg PG bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * disable
 * amp is held at VDDH as well as PG, because a low amp lets the follower pull PG down when EN rises
@@ -137,7 +176,8 @@ Xoff_follow follow_p ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.2
 Xoff_amp amp ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xoff_pg PG ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xoff_ov ov_y ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xoff_uv uv_y ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoff_uv uv_m ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoff_ok bias_ok ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire load
 cw_amp amp VSS 30f
@@ -153,11 +193,12 @@ cw_ov_x ov_x VSS 3f
 cw_ov_y ov_y VSS 3f
 cw_ov_z ov_z VSS 3f
 cw_uv_x uv_x VSS 3f
-cw_uv_y uv_y VSS 3f
 cw_uv_z uv_z VSS 3f
+cw_uv_ra uv_ra VSS 3f
+cw_uv_rb uv_rb VSS 3f
 cw_uv_m uv_m VSS 3f
-cw_uv_lim uv_lim VSS 3f
 cw_shunt_g shunt_g VSS 20f
+cw_bias_ok bias_ok VSS 5f
 cw_vfb VFB VSS 10f
 cw_vrefd VREFD VSS 10f
 

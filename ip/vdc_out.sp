@@ -100,6 +100,10 @@ Xdiv69 div70 div69 VSS sky130_fd_pr__res_high_po_0p69 l=4.2
 Xdiv70 div71 div70 VSS sky130_fd_pr__res_high_po_0p69 l=4.2
 Xdiv71 VOUT div71 VSS sky130_fd_pr__res_high_po_0p69 l=4.2
 
+* feedforward capacitor
+* VFB follows a fast VOUT step at once instead of through the tap tree, so the boost detectors see it early
+Xff VOUT VFB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * tap tree
 Xn0_0a div68 T0B sel0_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xp0_0a div68 T0 sel0_0 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -163,7 +167,8 @@ Xn3_0b sel2_1 T3 VFB VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 Xp3_0b sel2_1 T3B VFB VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * test sink
-Xsink_res VOUT sink_d VSS sky130_fd_pr__res_high_po_5p73 l=29.6
+* length centres the current between the slow (cold, high sheet) and fast (hot, low sheet) corners
+Xsink_res VOUT sink_d VSS sky130_fd_pr__res_high_po_5p73 l=32.2
 * wide switch keeps its drop near 2 % of VOUT
 Xsink_sw sink_d sink_g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

@@ -1,0 +1,109 @@
+# vdc_ea and vdc_out design notes
+
+The regulation loop is split over two cells. vdc_ea holds the error amplifier, the PG follower and the overload paths. vdc_out holds the pass device, its sense copy, the trimmed feedback divider with its tap tree, and the switched 1 mA test sink.
+
+## Normal operation
+
+The error amplifier is an NMOS-input folded cascode. Each input device has its own tail (four 0.5 uA units), and a res_high_po resistor between the two sources sets the transconductance near 3 uS almost independently of the bias. VFB goes to one side and VREFD to the other. The output node amp drives a wide PMOS source follower in its own n-well, and the follower drives PG, the gate of the pass device. The Miller capacitor (5.6 pF of MIM) runs from VOUT to amp.
+
+The follower is biased by a floor of 5 uA plus 2 % of the pass current, which vdc_out returns on ISNS from a 1/50 sense copy of the pass device. The floor keeps the follower pole away from the loop at no load, and the sense part keeps it there at 5 mA.
+
+The pass device is 20 x 200/0.5 um. The feedback divider is 72 res_high_po units of about 2.5 kOhm (about 10 uA at 1.8 V). A binary tree of transmission gates picks one of 16 taps (units 53 to 68) as VFB. A 1 pF MIM capacitor from VOUT to VFB lets VFB follow a fast VOUT change at once instead of through the divider and the tap tree. It sits far above the loop's unity-gain frequency and does not move the phase margin.
+
+| Node | tt, 5.0 V, no load | slow, 3.0 V, 5 mA |
+|---|---|---|
+| VOUT, code 8 | 1.744 V | 1.794 V |
+| amp | 3.60 V | 0.59 V |
+| PG | 4.33 V | 1.77 V |
+| loop unity-gain frequency | 70 kHz | 61 kHz |
+
+## Overload paths
+
+Three paths act only outside a dead zone, so the small-signal loop does not see them.
+
+The overvoltage path compares VFB with VREFD against a dead zone near 5 % and, when it trips, lifts amp and PG and turns on the VOUT shunt. It is unchanged from the first cut.
+
+The undervoltage path is a plain pair with two VFB devices and one VREFD device on an 8 uA tail. The VREFD side is compared with a 4 uA dead-zone source, so the path trips when VFB falls about 25 mV below VREFD. Above the trip the excess is mirrored by 4 and then by 8 onto amp, so amp can be pulled down with up to about 120 uA. Two details make it fast enough for a 1 us load edge:
+
+- Xuv_cl takes the dead-zone surplus and holds uv_z a few UT short of the point where Xuv_dio turns on. uv_z then only swings about 0.2 V to trip, instead of about 1 V from VDDH.
+- Xuv_drain empties uv_m at once when the trip ends, so the boost leaves no tail of current on amp.
+
+Note that the idle current of Xuv_dio is set by the clamp. With a 4/2 um clamp device, uv_m idled near 0.09 V at tt against the 1 uA of Xuv_drain, and with half that drain the boost was partly on at idle and VOUT moved by 11 mV.
+
+The bias-ready hold keeps amp and PG at VDDH until a copy of the bias has charged bias_ok (a 0.2 pF MIM node), and EN low resets bias_ok. Without it the OTA has no bias early in a supply ramp, amp rides on VOUT through the Miller capacitor, and VOUT follows VDDH up.
+
+## Results
+
+All figures are from the schematic, with `signoff sim signoff/vdc.toml BENCH --corner C`.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| load_apply (vout_min) | at least 1.62 V | 1.639 V | 1.656 V | 1.624 V |
+| load_release (vout_max) | at most 1.98 V | 1.872 V | 1.919 V | 1.921 V |
+| startup_peak | at most 1.98 V | 1.749 V | 1.799 V | 1.802 V |
+| startup (settle) | at most 50 us | 24.0 us | 31.3 us | 18.3 us |
+| startup_final | 1.62 to 1.98 V | 1.740 to 1.749 V | 1.794 to 1.799 V | 1.769 to 1.801 V |
+| enable_peak | at most 1.98 V | 1.749 V | 1.799 V | 1.802 V |
+| loop_pm | at least 45 deg | 63.7 deg | 68.7 deg | 60.1 deg |
+| ota_headroom | at least 0.5 V | | 0.592 V | |
+| iq | at most 60 uA | 50.6 uA | | |
+| line_reg | at most 15 mV | missed, 2808 mV printed | missed, 3569 mV printed | missed, 3378 mV printed |
+
+## Design failures met on the way
+
+### VOUT overshoot on a fast supply ramp
+
+With EN tied to VDDH and a 10 us ramp to 5.5 V, VOUT peaked at 2.24 V at no load. VREF and VREFD were not the cause. In the whole macro VREF peaked at 2.42 V and VREFD never rose above its final 1.45 V, since the 1 pF filter and the megohm divider slow it to a time constant near 2.5 us. VOUT was already at 1.97 V at 6.5 us, while VREF was still at 0.84 V and the bias had not started. The OTA had no bias, so amp rode on VOUT through the Miller capacitor, PG sat one follower VSG above amp, and VOUT followed VDDH about 1.6 V below it. When the bias came up at 6.8 us the overvoltage path pulled VOUT down to 1.05 V, and the loop then followed VREFD up. The bias-ready hold fixes this. The peak is now the regulated value (1.749 V at tt).
+
+### Deep dip when 5 mA is applied in 1 us
+
+The first cut dipped to 1.366 V at tt. From no load to 5 mA the pass device needs about 0.35 V more VSG, and the adaptive follower bias adds about 0.2 V more to the follower's VSG. So amp has to move about 0.55 V against VOUT. The only current that could move it was the OTA tail (2 uA) and the undervoltage path (at most 4 uA) into 22.5 pF, about 0.27 V/us. Until then the Miller capacitor made amp, and so PG, follow VOUT one to one, and VOUT had to fall by most of the gate swing. The load edge also leaves no time to react. In the first 100 ns it draws 25 pC, which is 125 mV on 200 pF. The undervoltage path itself tripped late. Its detector was a flipped voltage follower whose inner node slewed at 0.5 uA, so it answered only 100 ns after VFB had crossed the threshold.
+
+The fix has five parts. The detector is now a plain pair with a clamped output node. The boost current is about 120 uA. The Miller capacitor is 5.6 pF with the degeneration resistor lengthened from 70 to 390 um, so the unity-gain frequency and the phase margin stay where they were. The feedforward capacitor removes the lag of VFB behind VOUT. The follower floor went from 1 to 5 uA, so the follower loses less VSG while it discharges PG. Together they cost 22 uA of quiescent current at tt.
+
+| Step | vout_min | Note |
+|---|---|---|
+| first cut | 1.366 V at tt | |
+| bias-ready hold, eight boost outputs | 1.437 V at tt | |
+| FVF detector at a 2:1 ratio | 1.460 V at tt | the detector slews its inner node at 0.5 uA |
+| plain pair, 2 uA tail | 1.422 V at tt | uv_z swings 1 V on a fraction of a uA |
+| 1 pF from VOUT to PG | 1.426 V at tt | no help, removed |
+| Cc 11.25 pF, transconductance halved | 1.442 V at tt | |
+| 4 uA tail, short mirror devices | 1.529 V at tt | overshoot to 1.96 V from a tail of current on uv_m |
+| uv_m drain | 1.520 V at tt | tail removed |
+| four outputs instead of eight | 1.508 V at tt | overshoot 1.85 V |
+| uv_z clamp | 1.554 V at tt | a first clamp with equal devices held the boost on at idle through DIBL |
+| 8 uA tail, feedforward capacitor | 1.564 V at tt | |
+| mirror gain 4 | 1.595 V at tt | |
+| Cc 5.6 pF, transconductance quartered | 1.629 V at tt, 1.594 V at fast | |
+| 1.25 kOhm divider units | 1.602 V at fast | costs 10 uA, reverted |
+| follower floor 3 uA | 1.602 V at fast | |
+| shorter Xuv_cl | 1.617 V at fast | |
+| six outputs | 1.628 V at fast | |
+| without the feedforward capacitor | 1.611 V at fast | overshoot 2.01 V on the same edge, capacitor kept |
+| eight outputs, follower floor 5 uA | 1.641 V at fast, 1.652 V at tt | |
+| sense ratio 1 % instead of 2 % | +1 mV at fast | overshoot 1.95 V, reverted |
+| Cc 4 pF, transconductance 0.7x | 1.632 V at fast | VOUT moved by 15 mV at fast from leakage into amp, reverted |
+| half the uv_m drain | 1.652 V at fast | boost partly on at idle at tt, reverted |
+| output devices 4/1 um | 1.607 V at fast | for the line change, reverted |
+| Xuv_cl 16/8 um | 1.624 V at fast, 1.639 V at tt | final, for the line change |
+
+At fast the dip is the deepest, because the gate swing from no load to 5 mA is 0.43 V at 125 C against 0.35 V at tt.
+
+### Start-up at fast, 5.5 V and 5 mA, ended at 0.66 V
+
+With six boost outputs and a 3 uA follower floor, this start-up run ended with VREFD at -3.7 kV and VREF at 6.45 V. When the hold releases, VFB is far below VREFD and the undervoltage path pulls amp down at its full current, so VOUT rises by about 1 V in 100 ns. In the time step where VOUT rose from 0.28 to 0.44 V, VREF jumped from 2.26 to 5.19 V and VREFD from 0.99 to -20 V, and vdc_refdiv then ran away into the false solution of its res_xhigh_po segments. The same run without the feedforward capacitor, and the final cells, end normally at 1.78 V, and VREF never goes above 2.28 V. We tried a switch on VFB in series with the boost outputs, which kept the boost off early in the ramp. The boost then charged uv_m while it was held off and released it all at once, and the start-up peak at tt rose to 2.05 V (2.38 V in the enable run), so the switch was taken out. The hazard is in the divider and stays there. Any fast edge on VOUT can bring it back with another netlist.
+
+### Line change from the undervoltage clamp
+
+At slow, VOUT at no load rose by 17.7 mV from 3.0 to 5.5 V, against 2.6 mV with the first-cut cells. VFB sat 13.5 mV above VREFD at 5.5 V. The undervoltage path was partly on there (uv_m at 0.63 V), because Xuv_cl was 2 um long and sees VDDH minus about 0.7 V across it, so DIBL let it pull uv_z down as VDDH rose. At a quarter of the first cut's transconductance, the current that then reached amp moved VOUT four times as far as before. Xuv_cl is now 16/8 um, with the same W/L, and the change at slow is 5.2 mV. Longer output devices in the same path (4/1 um) only took it from 17.7 to 15.0 mV and cost 34 mV of dip at fast, so they were not kept. The longer clamp device costs about 17 mV of dip at fast, since uv_z now idles further from the trip.
+
+### Line change at fast
+
+At fast and no load, VOUT rises by 25.5 mV from 3.0 to 5.4 V with the final cells, against 7.0 mV with the first cut. VFB rises 21 mV against VREFD, where the first cut moved 5.8 mV, so nearly all of it is the first cut's own imbalance at amp, now read through a quarter of the transconductance. amp follows VDDH (2.0 V at 3.0 V, 4.5 V at 5.4 V), and the NMOS cascode under it (Xnc_ref, 4/1 um) lets the current change with that swing at 125 C. With Xnc_fb and Xnc_ref at 16/4 um the change fell to 18.5 mV, and every fast row stayed met (load_apply 1.620 V). At tt, however, the time-zero operating point of that netlist settled with VREFD at -2.4 kV (the false solution below), and VOUT sat at VDDH through the start-up, iq and load-step runs, so the change was taken out. About 5 mV more comes from the short undervoltage output devices (DIBL at 4.5 V), and lengthening them lost the dip at fast. Another part comes from the overvoltage output devices, whose gate ov_z sits 44 mV below VDDH at 3.0 V and 71 mV below at 5.4 V. The line row at fast prints 3378 mV because its sweep lands in the false solution below. Even where it does not, we expect it to miss the specification's 15 mV limit, since the no-load change alone is 25.5 mV.
+
+### Line sweep lands in a false operating point
+
+With the final cells, the line bench at tt can report VOUT up to several volts at single supply points. The DC sweep fails to converge from one point to the next at every point, and ngspice falls back to dynamic gmin stepping each time. That is so with the first-cut cells as well (29 of 29 points in a 3.0 to 4.4 V sweep). It stays so with the core and vdc_refdiv replaced by ideal sources, with the controller, the level shifters, the input buffer, the test path and the SRAM load replaced by ideal sources or resistors, with every overload path taken out of vdc_ea, without the tap tree and with ideal resistors for the divider and the degeneration. What is left is the OTA, follower and bias of vdc_ea and the pass device and sense copy of vdc_out, so the element that stops the continuation is in these two cells, and we have not found it yet. At the bad points gmin stepping lands in the false solution of the res_xhigh_po divider described in the vdc_core notes. VREFD is then at -1309 V or +5722 V, VREF is clamped at -0.85 V, and the undervoltage path pulls VOUT to VDDH. Which points land there changes with any change in the netlist. The first-cut cells happened to miss it, and later versions of these cells hit it at 3.6 V, 3.75 V, 4.3 V or 4.95 V, or missed it. An off PMOS whose drain junction bounded VREFD at VDDH plus a diode only moved the false solution into the divider's inner nodes, so it was taken out again. With the first-cut cells, a two-point sweep at fast lands in it at 5.5 V as well (VREFD at 3.7 kV). The row stays missed until vdc_refdiv can no longer hold that solution or the sweep no longer needs gmin stepping.
+
+With vdc_refdiv as two clamped segments (see the core's note) the false solution has no free node left to sit on. `signoff sim signoff/vdc.toml line` then gave 5.603 mV at tt, 4.516 mV at slow and 16.79 mV at fast, from states with VREFD within 1 mV of 0.65 VREF at both ends of the sweep. At fast, VFB rose 14 mV against VREFD from 3.0 to 5.5 V at 1 mA, so that row is missed in its own right, as expected above. Newton iteration still fails between neighbouring points of the sweep.
