@@ -106,14 +106,19 @@ Second review
      - The 10 us ramp to 5.5 V drags VOUT toward 3 V, because the OTA cannot charge the Miller
        capacitor at the ramp's rate, and no row judges the overshoot.
      - serious
-     - A fast path pulls the OTA output up when VOUT runs high (see the error amplifier).
-     - ``startup`` (row ``startup_peak``)
+     - Simulation showed a different cause. Early in the ramp the OTA has no bias, so its
+       output rides on VOUT through the Miller capacitor and VOUT climbs about 1.6 V below
+       VDDH. The OTA output and PG are now held at VDDH until a copy of the bias has charged
+       a small capacitor, and an overvoltage path lifts both when VFB runs 5 % high.
+     - ``startup`` at every corner, 3.0 and 5.5 V, 0 and 5 mA (row ``startup_peak``)
    * - 3
      - The Miller capacitor holds the OTA output during a load step, so the release overshoot
        cannot be held under 1.98 V by the follower alone.
      - serious
-     - A boost current into the OTA output acts when VFB leaves VREFD by a few percent, in
-       both directions.
+     - Boost currents into the OTA output act when VFB leaves VREFD, the overvoltage one near
+       5 % and the undervoltage one (about 120 uA) near 25 mV. A 1 pF capacitor from VOUT to
+       VFB removes the divider's lag, and the Miller capacitor is 5.6 pF with the OTA's
+       transconductance lowered to match.
      - ``load_step`` (rows ``load_release`` and ``load_apply``)
    * - 4
      - TEST_EN raised just after EN, while VOUT still rises, leaves the controller's flops in
@@ -125,8 +130,8 @@ Second review
    * - 5
      - The ATEST accuracy is judged without mismatch, which dominates a buffer's error.
      - serious
-     - The buffer's input pair and mirror are sized for a small offset, and the ``atest`` bench
-       runs over the 20 fixed mismatch seeds.
+     - The buffer's input pair and mirror load are sized for a small offset, and the ``atest``
+       bench runs over the 20 fixed mismatch seeds.
      - ``atest`` (row ``atest_vref_mismatch``)
    * - 6
      - The serial bit order is not defined, and the two usual orders give different commands.

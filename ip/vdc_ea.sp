@@ -43,8 +43,9 @@ Xtop_ref1 fold_ref bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32
 Xtop_ref2 fold_ref bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xpc_fb mirror casc_p fold_fb VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xpc_ref amp casc_p fold_ref VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xnc_fb mirror casc_n mid_fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnc_ref amp casc_n mid_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* long cascodes hold the output resistance at amp at 125 C, which sets the line change
+Xnc_fb mirror casc_n mid_fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xnc_ref amp casc_n mid_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xnm_fb mid_fb mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xnm_ref mid_ref mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -107,3 +107,5 @@ At fast and no load, VOUT rises by 25.5 mV from 3.0 to 5.4 V with the final cell
 With the final cells, the line bench at tt can report VOUT up to several volts at single supply points. The DC sweep fails to converge from one point to the next at every point, and ngspice falls back to dynamic gmin stepping each time. That is so with the first-cut cells as well (29 of 29 points in a 3.0 to 4.4 V sweep). It stays so with the core and vdc_refdiv replaced by ideal sources, with the controller, the level shifters, the input buffer, the test path and the SRAM load replaced by ideal sources or resistors, with every overload path taken out of vdc_ea, without the tap tree and with ideal resistors for the divider and the degeneration. What is left is the OTA, follower and bias of vdc_ea and the pass device and sense copy of vdc_out, so the element that stops the continuation is in these two cells, and we have not found it yet. At the bad points gmin stepping lands in the false solution of the res_xhigh_po divider described in the vdc_core notes. VREFD is then at -1309 V or +5722 V, VREF is clamped at -0.85 V, and the undervoltage path pulls VOUT to VDDH. Which points land there changes with any change in the netlist. The first-cut cells happened to miss it, and later versions of these cells hit it at 3.6 V, 3.75 V, 4.3 V or 4.95 V, or missed it. An off PMOS whose drain junction bounded VREFD at VDDH plus a diode only moved the false solution into the divider's inner nodes, so it was taken out again. With the first-cut cells, a two-point sweep at fast lands in it at 5.5 V as well (VREFD at 3.7 kV). The row stays missed until vdc_refdiv can no longer hold that solution or the sweep no longer needs gmin stepping.
 
 With vdc_refdiv as two clamped segments (see the core's note) the false solution has no free node left to sit on. `signoff sim signoff/vdc.toml line` then gave 5.603 mV at tt, 4.516 mV at slow and 16.79 mV at fast, from states with VREFD within 1 mV of 0.65 VREF at both ends of the sweep. At fast, VFB rose 14 mV against VREFD from 3.0 to 5.5 V at 1 mA, so that row is missed in its own right, as expected above. Newton iteration still fails between neighbouring points of the sweep.
+
+We then brought back the 16/4 um NMOS cascodes (Xnc_fb and Xnc_ref), whose only fault had been the false divider state at tt. With the clamped divider, `signoff sim` gave a line change of 13.52 mV at fast, 4.83 mV at tt and 4.12 mV at slow, and at tt the start-up peak (1.747 V), enable peak (1.747 V), load dip (1.639 V) and iq (50.6 uA) were unchanged. At fast the phase margin is 59.5 deg, and the load dip is 1.6206 V, which meets the 1.62 V limit by only 0.6 mV. That dip is the thinnest margin of the macro, and the next revision of the undervoltage path should widen it.
