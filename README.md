@@ -16,7 +16,45 @@ TEST_EN, TCK, TDI --> vdc_ctrl (1.8 V, powered from VOUT) --> 3 x vdc_ls --> SEL
 
 ## Results
 
-RESULTS
+The table is from `.ci/run` on a clean clone of commit 7ee11d4 (2026-12-25), whose `signoff run signoff/vdc.toml` took 529 s and ended SIGNOFF OPEN. Every figure is tagged schematic, since nothing is drawn yet. The rows named `ref_drift` and `sheet_*` run on the per-corner netlists with the res_xhigh_po repair, and signoff prints them as plain "met". Each figure is the worst over the corners (tt, slow at 3.0 V and -40 C, fast at 5.5 V and 125 C), the supplies, loads and mismatch samples that the row names. The table was written by scripts/results_table.py from that run's build/signoff/vdc/spec/table.md.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| vout_window | at least 1.62, at most 1.98 V | 1.8536 V | fast | met on the schematic |
+| vout_window_mismatch | at least 1.62, at most 1.98 V | 1.8885 V | tt sample 14 | met on the schematic |
+| ref_drift | at most 250 ppm/C | 148.11 ppm/C | fast | met |
+| line_reg | at most 15 mV | 13.518 mV | fast iload=0.001 | met on the schematic |
+| loop_pm | at least 45 deg | 59.483 deg | fast iload=0 | met on the schematic |
+| startup | at most 50 us | 31.837 us | slow iload=0.005 vdd=3.0 | met on the schematic |
+| iq | at most 60 uA | 50.566 uA | tt iload=0 temp=27 vdd=5.0 | met on the schematic |
+| atest_vref | at most 10 mV | 0.864 mV | fast | met on the schematic |
+| ref_drift_typical_supply | at most 120 ppm/C | 148.51 ppm/C | fast vdd=5.0 | missed (stretch) |
+| psrr_100k | at least 20 dB | -0.35864 dB | slow iload=0 | missed on the schematic (stretch) |
+| function_typical | at least 1.62, at most 1.98 V | 1.8031 V | tt | met on the schematic |
+| function | at least 1.62, at most 1.98 V | 1.8537 V | fast | met on the schematic |
+| atest_pm | at least 45 deg | 66.693 deg | tt | met on the schematic |
+| model_agreement | at most 15 mV | none | | not measured |
+| logic_bench | at most 0 | none | | not measured |
+| logic_reset | at most 0 | none | | not measured |
+| flow_setup | at least 0 ns | none | | not measured |
+| flow_hold | at least 0 ns | none | | not measured |
+| flow_route | at most 0 | none | | not measured |
+| sheet_tt | at least 1970, at most 2010 ohm/sq | 1990.1 ohm/sq | tt | met |
+| sheet_slow | at least 2690, at most 2746 ohm/sq | 2717.9 ohm/sq | slow | met |
+| sheet_fast | at least 1338, at most 1366 ohm/sq | 1350.8 ohm/sq | fast | met |
+| startup_peak | at most 1.98 V | 1.7988 V | slow iload=0 vdd=5.5 | met on the schematic |
+| startup_final | at least 1.62, at most 1.98 V | 1.7397 V | tt iload=0.005 vdd=3.0 | met on the schematic |
+| enable_peak | at most 1.98 V | 1.7988 V | slow vdd=5.5 | met on the schematic |
+| load_release | at most 1.98 V | 1.9217 V | fast | met on the schematic |
+| load_apply | at least 1.62 V | 1.6206 V | fast | met on the schematic |
+| modes_no_enable | at most 0 | 0 | tt | met on the schematic |
+| modes_word_taken | at most 0 | 0 | tt | met on the schematic |
+| ota_headroom | at least 0.5 V | 0.59241 V | slow iload=0.005 | met on the schematic |
+| atest_vref_mismatch | at most 10 mV | 4.804 mV | tt sample 19 | met on the schematic |
+| function_sink | at least 0.85, at most 1.15 mA | 1.119 mA | fast | met on the schematic |
+| function_test_mode | at most 0 | 0 | tt | met on the schematic |
+
+The rows with no figure wait for parts that are not built yet (the real-number model, the controller's testbenches and its flow). They are listed in signoff/pending with the two stretch rows that are missed. Note that load_apply meets its limit at the fast corner by only 0.6 mV.
 
 ## Ports
 
@@ -68,7 +106,13 @@ A hand calculation uses R = 80 kOhm. M1 and M2 run in moderate inversion, so the
 | hand, 27 C | 0.94 uA | 2.19 V | 1.42 V |
 | tt, 27 C, 5.0 V | 0.979 uA | 2.229 V | 1.449 V |
 
-The tt row is from benches/block/core_op.sp (schematic). The other corners' values are in the drift bench of the sign-off run.
+The tt row is from benches/block/core_op.sp (schematic). Over temperature, the drift bench of the same CI run gave these figures on the repaired netlists, at each corner's supply.
+
+| Process | I_ref at 27 C | VREF at 27 C | VREF, -40 to 125 C | Drift |
+|---|---|---|---|---|
+| tt, 5.0 V | 0.984 uA | 2.2304 V | 2.2289 to 2.2678 V | 105.7 ppm/C |
+| ss, 3.0 V | 0.847 uA | 2.2576 V | 2.2535 to 2.2996 V | 123.6 ppm/C |
+| ff, 5.5 V | 1.171 uA | 2.2117 V | 2.2117 to 2.2658 V | 148.1 ppm/C |
 
 ## Using it
 
@@ -79,7 +123,7 @@ The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with pytest, the S
 | `make function` | builds the controller netlist and the per-corner netlists, then runs the main job: the whole macro at the typical corner (trim search, power-up, load changes, test mode) |
 | `make check` | builds, runs the unit tests, then `signoff run signoff/vdc.toml` over every row and corner |
 
-`.ci/run` installs what is missing and then calls `make check`. `make models` writes the model headers that the block benches in benches/block include.
+`.ci/run` installs what is missing and then calls `make check`. A whole run took 533 s on this machine with nothing else running, and 865 s while other simulations shared the cores. `make models` writes the model headers that the block benches in benches/block include.
 
 ## Layout of the repository
 
@@ -89,7 +133,7 @@ The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with pytest, the S
 | rtl | the test-mode controller |
 | benches | top-level benches, one per figure, and the Python that writes the command benches |
 | benches/block | block benches, run by hand from their folder |
-| scripts | controller synthesis, res_xhigh_po length repair, model headers |
+| scripts | controller synthesis, res_xhigh_po length repair, model headers, the README's results table |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | the design review and the design notes of each block |
 | tests | unit tests of the scripts that compute figures |

@@ -34,20 +34,20 @@ The bias-ready hold keeps amp and PG at VDDH until a copy of the bias has charge
 
 ## Results
 
-All figures are from the schematic, with `signoff sim signoff/vdc.toml BENCH --corner C`.
+All figures are from the schematic, from the sign-off run of `.ci/run` on commit 7ee11d4, which includes the 16/4 um cascodes described at the end of this note. Where a row covers several supplies or loads, the worst is given.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| load_apply (vout_min) | at least 1.62 V | 1.639 V | 1.656 V | 1.624 V |
-| load_release (vout_max) | at most 1.98 V | 1.872 V | 1.919 V | 1.921 V |
-| startup_peak | at most 1.98 V | 1.749 V | 1.799 V | 1.802 V |
-| startup (settle) | at most 50 us | 24.0 us | 31.3 us | 18.3 us |
-| startup_final | 1.62 to 1.98 V | 1.740 to 1.749 V | 1.794 to 1.799 V | 1.769 to 1.801 V |
-| enable_peak | at most 1.98 V | 1.749 V | 1.799 V | 1.802 V |
-| loop_pm | at least 45 deg | 63.7 deg | 68.7 deg | 60.1 deg |
+| load_apply (vout_min) | at least 1.62 V | 1.639 V | 1.669 V | 1.621 V |
+| load_release (vout_max) | at most 1.98 V | 1.872 V | 1.919 V | 1.922 V |
+| startup_peak | at most 1.98 V | 1.747 V | 1.799 V | 1.793 V |
+| startup (settle) | at most 50 us | 24.4 us | 31.8 us | 18.5 us |
+| startup_final | 1.62 to 1.98 V | 1.740 to 1.747 V | 1.794 to 1.799 V | 1.769 to 1.792 V |
+| enable_peak | at most 1.98 V | 1.747 V | 1.799 V | 1.793 V |
+| loop_pm | at least 45 deg | 63.7 deg | 68.7 deg | 59.5 deg |
 | ota_headroom | at least 0.5 V | | 0.592 V | |
 | iq | at most 60 uA | 50.6 uA | | |
-| line_reg | at most 15 mV | missed, 2808 mV printed | missed, 3569 mV printed | missed, 3378 mV printed |
+| line_reg | at most 15 mV | 4.83 mV | 4.12 mV | 13.52 mV |
 
 ## Design failures met on the way
 
