@@ -18,8 +18,8 @@ xtail5 tail bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd
 xtail6 tail bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* W/L 1 keeps gm near its old value at six times the current, so the slew rate rises
-* and the unity-gain frequency stays under the output pole
+* W/L 1 lets gm rise only about 1.4 times at six times the current, so the slew rate
+* rises and the unity-gain frequency stays under the output pole
 xinput first INP tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xfeedback mirror INN tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

@@ -12,3 +12,5 @@ Both cases appeared only in sign-off runs, whose ngspice runs in the HSPICE-comp
 We first replaced gmin stepping with source stepping (`gminsteps=0`), which fixed both vout_trim decks above. The next sign-off run showed that it is worse elsewhere. Direct Newton iteration fails at nearly every point of the `line` sweep at slow, and source stepping then either failed or returned states with VREFD 0.1 to 0.3 V low, so the line regulation read 632 mV and one vout_trim point read 1.55 V. Dynamic gmin stepping with the new divider gave sane values at all 51 points of that sweep and in every vout_trim deck of tt, slow and mismatch samples 1, 7 and 18, so the sign-off options are back to `itl1=500` alone.
 
 After the `uic` change, `signoff sim signoff/vdc.toml enable --corner slow` gave 1.827 and 1.839 V peaks.
+
+The change of vdc_refdiv to two segments broke the `sheet` bench, which looked for the old bottom unit by its instance name and failed with "no xrl13". It now measures the lower leg (xrlower), and gave 1990.1, 2717.9 and 1350.8 ohm/sq at tt, slow and fast.

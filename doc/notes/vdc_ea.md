@@ -109,3 +109,15 @@ With the final cells, the line bench at tt can report VOUT up to several volts a
 With vdc_refdiv as two clamped segments (see the core's note) the false solution has no free node left to sit on. `signoff sim signoff/vdc.toml line` then gave 5.603 mV at tt, 4.516 mV at slow and 16.79 mV at fast, from states with VREFD within 1 mV of 0.65 VREF at both ends of the sweep. At fast, VFB rose 14 mV against VREFD from 3.0 to 5.5 V at 1 mA, so that row is missed in its own right, as expected above. Newton iteration still fails between neighbouring points of the sweep.
 
 We then brought back the 16/4 um NMOS cascodes (Xnc_fb and Xnc_ref), whose only fault had been the false divider state at tt. With the clamped divider, `signoff sim` gave a line change of 13.52 mV at fast, 4.83 mV at tt and 4.12 mV at slow, and at tt the start-up peak (1.747 V), enable peak (1.747 V), load dip (1.639 V) and iq (50.6 uA) were unchanged. At fast the phase margin is 59.5 deg, and the load dip is 1.6206 V, which meets the 1.62 V limit by only 0.6 mV. That dip is the thinnest margin of the macro, and the next revision of the undervoltage path should widen it.
+
+### Test sink current at the fast corner
+
+The first sign-off run gave 1.202 mA from the test sink at fast against a 0.85 to 1.15 mA window, with 0.987 mA at slow and 1.076 mA at tt. The sink is VOUT across a res_high_po resistor, whose sheet is low at the fast corner and falls further at 125 C. The spread from slow to fast is 1.22 to 1, well inside the window's 1.35 to 1, so only the centre was off. The resistor went from 29.6 to 32.2 um, and the `function` bench then gave 0.912 mA at slow and 1.121 mA at fast (sign-off run of commit 7ee11d4: 0.912 to 1.119 mA over the corners).
+
+### VOUT while disabled
+
+In the `enable` bench VOUT drifts up to 0.24 V (3.0 V) and 0.44 V (5.5 V) at slow while EN is still low after the supply ramp. PG lags VDDH early in the ramp, so the pass device conducts briefly, and nothing but the feedback divider discharges VOUT afterwards. No row limits it, and the SRAM sees it only as a slow start from a few hundred millivolts.
+
+### Operating point at slow, 3.0 V and 5 mA
+
+An op of the `op` bench at slow printed the margins of the devices that this revision changed. The NMOS cascode under amp (Xnc_ref) has 0.43 V across it against 0.05 V of saturation voltage, the mirror device below it 0.16 V against 0.08 V, and the folded-cascode current source Xtop_ref0 0.165 V against 0.100 V. The follower carries 128 uA (5 uA floor and 2 % of 5 mA). The hold devices, the undervoltage outputs and the overvoltage outputs are off, each below 2 fA. amp sits at 0.592 V, which is the ota_headroom row.
