@@ -1,16 +1,37 @@
 # ISSEL-VDC build, tests and sign-off
 
 PYTHON ?= python3
-CORNER_CELLS := vdc_core vdc_refdiv
+CORNER_CELLS := vdc_refdiv
 CORNERS := tt slow fast
 LIMITS := signoff/vdc.limits.toml
 CORNER_NETLISTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CORNER_CELLS),build/$(corner)/$(cell).sp))
+CORE_NETLISTS := $(foreach corner,$(CORNERS),build/$(corner)/vdc_core.sp)
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build models function test signoff check clean
+.PHONY: all build layout png models function test signoff check clean
 
 all: build
 
-build: build/vdc_ctrl.sp $(CORNER_NETLISTS)
+build: build/vdc_ctrl.sp $(CORNER_NETLISTS) $(CORE_NETLISTS)
+
+# the drawn core: Magic writes the device cells beside it, so it runs in its own folder
+layout: build/layout/vdc_core.gds
+
+build/layout/vdc_core.gds: layout/vdc_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/vdc_core.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: no $@ written"; exit 1; }
+
+build/extracted/vdc_core.spice: build/layout/vdc_core.gds ip/vdc_core.sp signoff/vdc_core.toml
+	signoff extract signoff/vdc_core.toml vdc_core
+
+# per-corner core netlists from the extraction, res_xhigh_po restamped for each corner
+$(CORE_NETLISTS) &: build/extracted/vdc_core.spice scripts/xhigh_repair.py $(LIMITS)
+	$(PYTHON) scripts/xhigh_repair.py corners --limits $(LIMITS) --source-dir build/extracted --extension .spice vdc_core
+
+png: build/layout/vdc_core.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/vdc_core.gds -rd png=doc/vdc_core_layout.png
 
 build/vdc_ctrl.sp: rtl/vdc_ctrl.sv scripts/synth_ctrl.sh
 	bash scripts/synth_ctrl.sh
@@ -33,6 +54,7 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	signoff run signoff/vdc_core.toml
 	signoff run signoff/vdc.toml
 
 # what CI runs

@@ -3,9 +3,16 @@
 
 Each point is the end of a start-up transient rather than an operating point, because the
 behavioural res_xhigh_po body lets a plain operating point settle in a false state.
+
+The whole-macro configuration gives both cells in $SIGNOFF_NETLIST, stamped for the corner's
+temperature. The drawn core's configuration gives the extraction alone at its drawn lengths
+(--source-temp 25), and the divider, which is not drawn, comes from its schematic at drawn
+lengths (--divider).
 """
 
+import argparse
 import sys
+from pathlib import Path
 
 import vdcsim
 
@@ -23,16 +30,40 @@ xtb_diode ibtb ibtb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=
 """
 
 
-def main():
+def divider_sources(corner, divider):
+    """Extra netlists that supply vdc_refdiv: none when the cells hold it, else the given file."""
+    cells = vdcsim.subcircuits(corner.netlist)
+    if "vdc_core" not in cells:
+        raise vdcsim.BenchError(f"{corner.netlist} holds no vdc_core")
+    if divider is None:
+        if "vdc_refdiv" not in cells:
+            raise vdcsim.BenchError(f"{corner.netlist} holds no vdc_refdiv and no --divider was given")
+        return []
+    if "vdc_refdiv" in cells:
+        raise vdcsim.BenchError(f"{corner.netlist} already holds vdc_refdiv, so --divider would define it twice")
+    if "vdc_refdiv" not in vdcsim.subcircuits(divider):
+        raise vdcsim.BenchError(f"{divider} holds no vdc_refdiv")
+    return [Path(divider)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--source-temp", type=float, default=None,
+                        help="temperature (C) that the netlists' res_xhigh_po lengths stand for (default: the corner's)")
+    parser.add_argument("--divider", default=None, help="netlist of vdc_refdiv where the cells lack it")
+    args = parser.parse_args(argv)
     try:
         corner = vdcsim.Corner()
+        extra = divider_sources(corner, args.divider)
+        if extra:
+            print(f"# divider from {extra[0]}, restamped with the core")
         points = []
         currents = {}
         for temp_c in TEMPS_C:
             text = "\n".join([
                 f"* VREF at {temp_c:g} C",
                 f".include {corner.header}",
-                f".include {corner.netlist_at(temp_c)}",
+                f".include {corner.netlist_at(temp_c, args.source_temp, extra)}",
                 f".temp {temp_c:g}",
                 BODY.format(vdd=corner.vdd),
                 ".control",

@@ -40,14 +40,33 @@ class Corner:
             if not path.is_file():
                 raise BenchError(f"no file at {path}")
 
-    def netlist_at(self, temp_c):
-        """The cells with every res_xhigh_po moved from the corner's temperature to temp_c."""
-        text, count = xhigh_repair.repair(inline(self.netlist), temp_c, self.xhigh_rs, from_temp_c=self.temp)
+    def netlist_at(self, temp_c, source_temp_c=None, extra=()):
+        """The cells, and any extra schematics, with every res_xhigh_po moved to temp_c.
+
+        The cells' lengths are taken as stamped for source_temp_c, by default the corner's own
+        temperature (the per-corner netlists of the whole-macro configuration); an extraction
+        holds drawn lengths, which stand for 25 C. Extra netlists always hold drawn lengths.
+        """
+        source_temp_c = self.temp if source_temp_c is None else source_temp_c
+        text, count = xhigh_repair.repair(inline(self.netlist), temp_c, self.xhigh_rs, from_temp_c=source_temp_c)
         if count == 0:
             raise BenchError(f"{self.netlist} holds no res_xhigh_po to restamp")
+        for path in extra:
+            more, more_count = xhigh_repair.repair(inline(path), temp_c, self.xhigh_rs)
+            if more_count == 0:
+                raise BenchError(f"{path} holds no res_xhigh_po to restamp")
+            text += more
         path = self.folder / f"cells_{temp_c:g}C.spice".replace("-", "m")
         path.write_text(text)
         return path
+
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def subcircuits(path):
+    """Names of the subcircuits that a netlist defines, includes followed, in lower case."""
+    return {name.lower() for name in SUBCKT.findall(inline(path))}
 
 
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)

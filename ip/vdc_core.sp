@@ -99,15 +99,4 @@ xmd1 pgate ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 xmd2 ngate ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd3 VREF ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire load
-cw_pgate pgate VSS 10f
-cw_pcasc pcasc VSS 5f
-cw_ncasc ncasc VSS 5f
-cw_ngate ngate VSS 10f
-cw_ksource ksource VSS 5f
-cw_vref VREF VSS 10f
-cw_n8 n8 VSS 3f
-cw_kick kick VSS 2f
-cw_ibea IBEA VSS 10f
-cw_ibtb IBTB VSS 10f
 .ends vdc_core

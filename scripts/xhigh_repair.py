@@ -120,7 +120,7 @@ def stamp(source, target, temp_c, sheet_rs):
     return count
 
 
-def corner_netlists(limits, cells, source_dir, build_dir):
+def corner_netlists(limits, cells, source_dir, build_dir, extension=".sp"):
     data = tomllib.loads(Path(limits).read_text())
     corners = data.get("corner", [])
     if not corners:
@@ -132,7 +132,7 @@ def corner_netlists(limits, cells, source_dir, build_dir):
         except (KeyError, TypeError, ValueError) as error:
             raise RepairError(f"corner {corner.get('name')}: no temp or xhigh_rs ({error})")
         for cell in cells:
-            source = Path(source_dir) / f"{cell}.sp"
+            source = Path(source_dir) / f"{cell}{extension}"
             target = Path(build_dir) / corner["name"] / f"{cell}.sp"
             count = stamp(source, target, temp_c, sheet_rs)
             print(f"{target}: {count} res_xhigh_po at {temp_c:g} C")
@@ -150,6 +150,7 @@ def main(argv=None):
     every.add_argument("--limits", required=True)
     every.add_argument("--source-dir", default="ip")
     every.add_argument("--build-dir", default="build")
+    every.add_argument("--extension", default=".sp", help="of the source netlists (an extraction's is .spice)")
     every.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     try:
@@ -157,7 +158,7 @@ def main(argv=None):
             count = stamp(args.source, args.target, args.temp, args.rs)
             print(f"{args.target}: {count} res_xhigh_po at {args.temp:g} C")
         else:
-            corner_netlists(args.limits, args.cells, args.source_dir, args.build_dir)
+            corner_netlists(args.limits, args.cells, args.source_dir, args.build_dir, args.extension)
     except RepairError as error:
         print(f"xhigh_repair: {error}", file=sys.stderr)
         return 1
