@@ -218,13 +218,45 @@ mos_row ncascode {
 }
 
 # K pair: M1 at the centre of the 3 x 3 array, dummies all round
-set dummy_unit {n 8 2 {VSS VSS VSS}}
-set k_unit {n 8 2 {n2 ngate ksource}}
-mos_row centroid0 [list [list dk1 {*}$dummy_unit] [list dk2 {*}$dummy_unit] [list dk3 {*}$dummy_unit] [list dk4 {*}$dummy_unit] [list dk5 {*}$dummy_unit]]
-mos_row centroid1 [list [list dk6 {*}$dummy_unit] [list xm2a {*}$k_unit] [list xm2b {*}$k_unit] [list xm2c {*}$k_unit] [list dk7 {*}$dummy_unit]]
-mos_row centroid2 [list [list dk8 {*}$dummy_unit] [list xm2d {*}$k_unit] {xm1 n 8 2 {n1 ngate VSS}} [list xm2e {*}$k_unit] [list dk9 {*}$dummy_unit]]
-mos_row centroid3 [list [list dk10 {*}$dummy_unit] [list xm2f {*}$k_unit] [list xm2g {*}$k_unit] [list xm2h {*}$k_unit] [list dk11 {*}$dummy_unit]]
-mos_row centroid4 [list [list dk12 {*}$dummy_unit] [list dk13 {*}$dummy_unit] [list dk14 {*}$dummy_unit] [list dk15 {*}$dummy_unit] [list dk16 {*}$dummy_unit]]
+mos_row centroid0 {
+    {dk1 n 8 2 {VSS VSS VSS}}
+    {dk2 n 8 2 {VSS VSS VSS}}
+    {dk3 n 8 2 {VSS VSS VSS}}
+    {dk4 n 8 2 {VSS VSS VSS}}
+    {dk5 n 8 2 {VSS VSS VSS}}
+}
+
+mos_row centroid1 {
+    {dk6 n 8 2 {VSS VSS VSS}}
+    {xm2a n 8 2 {n2 ngate ksource}}
+    {xm2b n 8 2 {n2 ngate ksource}}
+    {xm2c n 8 2 {n2 ngate ksource}}
+    {dk7 n 8 2 {VSS VSS VSS}}
+}
+
+mos_row centroid2 {
+    {dk8 n 8 2 {VSS VSS VSS}}
+    {xm2d n 8 2 {n2 ngate ksource}}
+    {xm1 n 8 2 {n1 ngate VSS}}
+    {xm2e n 8 2 {n2 ngate ksource}}
+    {dk9 n 8 2 {VSS VSS VSS}}
+}
+
+mos_row centroid3 {
+    {dk10 n 8 2 {VSS VSS VSS}}
+    {xm2f n 8 2 {n2 ngate ksource}}
+    {xm2g n 8 2 {n2 ngate ksource}}
+    {xm2h n 8 2 {n2 ngate ksource}}
+    {dk11 n 8 2 {VSS VSS VSS}}
+}
+
+mos_row centroid4 {
+    {dk12 n 8 2 {VSS VSS VSS}}
+    {dk13 n 8 2 {VSS VSS VSS}}
+    {dk14 n 8 2 {VSS VSS VSS}}
+    {dk15 n 8 2 {VSS VSS VSS}}
+    {dk16 n 8 2 {VSS VSS VSS}}
+}
 
 # VREF stack: M8 (40/2) as five 8/2 units with M13 beside it, and the ksource clamp M18
 mos_row vref {
