@@ -29,9 +29,9 @@ def test_drawn_lengths_restamped_from_25c(tmp_path):
     # factor at 125 C with 2300 ohm/sq: 1 - 2.62e-3 * 100 + 2.7e-6 * 100^2 = 0.765
     expected = [(35 - 0.0592) * 0.765 + 0.0592, (7.0592 - 0.0592) * 0.765 + 0.0592]
     assert lengths(corner.netlist_at(125, 25).read_text()) == pytest.approx(expected, rel=1e-6)
-    # the same file taken as stamped for the corner's -40 C ends up longer, not shorter
+    # taken as stamped for the corner's -40 C (factor 1.1817), the same file ends up shorter still
     from_corner = lengths(corner.netlist_at(125).read_text())
-    assert from_corner[0] > 35
+    assert from_corner[0] == pytest.approx((35 - 0.0592) * 0.765 / 1.1817 + 0.0592, rel=1e-4)
 
 
 def test_extra_schematic_is_taken_at_drawn_lengths(tmp_path):
