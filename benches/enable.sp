@@ -18,8 +18,13 @@ tran 20n 130u 0 50n uic
 meas tran vout_off max v(vout) from=20u to=30u
 meas tran vout_peak max v(vout) from=30u to=130u
 meas tran vout_final avg v(vout) from=125u to=130u
+meas tran vref_peak max v(xdut.vref) from=30u to=130u
+meas tran vref_final avg v(xdut.vref) from=125u to=130u
+let vref_over = (vref_peak / vref_final - 1) * 100
 echo "vout_peak = $&vout_peak"
 echo "vout_off = $&vout_off"
 echo "vout_final = $&vout_final"
+echo "vref_peak = $&vref_peak"
+echo "vref_overshoot_pct = $&vref_over"
 .endc
 .end

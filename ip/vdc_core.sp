@@ -78,19 +78,22 @@ xm17 IBTB pcasc p15 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd
 
 * start-up sense
 * The pull-up is gated by VREF and starved by a diode and four long devices, so it
-* draws a few tens of nA once VREF is up even at 5.5 V.
-xms0 su0 su0 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* draws a few tens of nA once VREF is up even at 5.5 V. The enable switch sits at the
+* top, so no node of the chain is left charged to VDDH while disabled. A charged node
+* below the switch dumped into kick when EN rose at 5.5 V and lifted VREF to 3.3 V.
+xms2 sw ENHB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms0 su0 su0 sw VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms1a su1 VREF su0 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms1b su2 VREF su1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms1c su3 VREF su2 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms1d sense VREF su3 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms2 kick ENHB sense VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms1d kick VREF su3 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * unit copy, sinks I_ref against the starved pull-up
 xms3 kick ngate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up injector
-* weak on purpose, to limit the kick into pgate
-xms4 pgate kick inject VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L = 10 keeps the kick into pgate short of the VREF overshoot at 5.5 V, while the core
+* still wakes within about 5 us of EN at ss, 3.0 V and -40 C
+xms4 pgate kick inject VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms5 inject ENH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms6 kick ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -79,3 +79,27 @@ The VOUT peak at tt and fast is still over the 1.98 V limit. It comes from the e
 ## Divider in two segments
 
 In the atest bench at the slow corner, mismatch seed 14 started from an op with the vdc_refdiv taps between -400 V and -7.6 kV, VREF clamped at -0.92 V, and ATEST at 0 V. The last of the twenty 70 um units carried 7.6 kV, where the behavioural body is negative. A rerun of the same deck without signoff's hsa compatibility mode found the right op, so the outcome depends on the solver's path, but nodesets reproduce the state. vdc_refdiv now has one 490 um segment above VREFD and one 909 um segment below it. The lengths keep the unit body, and the ratio moved by 33 ppm. An NMOS and a PMOS with their gates off hold VREFD between VSS and VREF with their drain junctions. The NMOS junction is on VSS and the PMOS well is on VREF. We first tried the kit's pw2nd and pd2nw diodes, but an op with the pd2nw diode put VREFD 0.1 V high at tt, so the clamps are device junctions. Nodesets of VREFD at plus or minus 2.8 kV now return to the zero state at the slow corner with seed 14. The layout can still draw each leg as units in series, but the extracted netlist will then bring back the free nodes, so it needs the same check.
+
+## VREF overshoot when EN rises
+
+With VDDH already at 5.5 V, raising EN lifted VREF to 3.33 V against 2.231 V final at tt (the scratch core-and-divider deck used for the table below, tt models, 27 C). The start-up sense chain was then switched at its bottom, between the chain and kick. While EN was low, VREF sat at 0 V and held every chain device on, so the node above the switch charged to 4.64 V. When EN rose, that charge went into kick at once (kick peaked at 4.23 V), the injector pulled pgate far down, and every mirror ran at many times I_ref for about 100 ns until ngate caught up.
+
+Two changes fix it. The enable switch now sits at the top of the chain, so no chain node holds charge while disabled. That alone left 13 to 17 % of overshoot at 5.5 V, because the chain current with VREF at 0 V grows about nine times from 3.0 to 5.5 V. The injector is also longer (0.42/10 instead of 0.42/4), which limits the kick current into pgate.
+
+| Change | VREF peak over final, EN at 5.5 V (tt, slow, fast) | VREF within 2 % after EN, ss, 3.0 V, -40 C |
+|---|---|---|
+| first cut | 49.3, 47.5, 38.3 % | 1.2 us |
+| switch at the top | 14.6, 17.0, 13.4 % | 3.3 us |
+| switch at the top and a 0.42/4 NMOS diode clamping kick | none | no start in 70 us |
+| switch at the top and MS3 four units | 25.6, 19.2, 13.5 % | |
+| switch at the top and MS4 0.42/10 (kept) | 1.3, 0, 1.7 % | 4.6 us |
+
+The row enable_vref_peak holds the VREF peak within 5 % of its final value at every corner and at 3.0 and 5.5 V. In `signoff sim signoff/vdc.toml enable` at tt, slow and fast (schematic) the worst is 0.0026 % at fast and 5.5 V, and VOUT's enable_peak is unchanged (1.7988 V at slow). The startup bench at the three corners gives 33.0 us at worst (slow, 3.0 V, 5 mA), against 31.8 us before.
+
+## Low state at ss with low passives
+
+At ss with res and cap low, -40 C, the line sweep of the whole macro landed at 4.1 V on a state with VREF 0.64 V, VREFD 0.42 V and VOUT 0.70 V, while its neighbours at 4.05 and 4.15 V were normal. The node voltages of that point show ksource, the top of R, at 339 V. There the res_xhigh_po body is past the zero of its voltage coefficient, has a negative resistance and sources about 2 mA into ksource, which M18 and the reversed M2 units take. It is another false solution of the resistor model, like those above, and nothing in the cell can drive a node there.
+
+A transient from that state (.ic on every core node, VREFD and VOUT, VDDH held at 4.1 V, same crossing) stays in it for 60 us, because it is an equilibrium of the model whatever the start-up does. With ksource started anywhere from 0 to 200 V and every other node as in the state, the core leaves it and VOUT reaches 1.844 V within the same 60 us. From 250 V up it stays. These runs were made with the start-up circuit before the change above.
+
+The row second_state_exit starts the whole macro in that state at every corner, with the PMOS-side nodes taken relative to VDDH and ksource at 3.0 V, and holds VOUT inside the window 60 us later at 3.0, 4.1 and 5.5 V. At slow (ss, 3.0 V, -40 C) it gives 1.7936 to 1.7988 V (schematic). The sweep landing on the false solution depends on gmin stepping between sweep points, so the DC benches must keep an operating point that a transient confirms.
