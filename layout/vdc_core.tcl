@@ -311,19 +311,21 @@ set row_right [expr {max($row_right, $x2)}]
 
 # start-up and power-down, drawn last as their own group
 mos_row startup_p1 {
-    {xms0 p 0.42 20 {su0 su0 VDDH}}
+    {xms2 p 0.42 1 {sw ENHB VDDH}}
+    {xms0 p 0.42 20 {su0 su0 sw}}
     {xms1a p 0.42 20 {su1 VREF su0}}
-    {xms1b p 0.42 20 {su2 VREF su1}}
 }
+
 mos_row startup_p2 {
+    {xms1b p 0.42 20 {su2 VREF su1}}
     {xms1c p 0.42 20 {su3 VREF su2}}
-    {xms1d p 0.42 20 {sense VREF su3}}
-    {xms2 p 0.42 1 {kick ENHB sense}}
+    {xms1d p 0.42 20 {kick VREF su3}}
     {xmd1 p 1 0.5 {pgate ENH VDDH}}
 }
+
 mos_row startup_n {
     {xms3 n 8 2 {kick ngate VSS}}
-    {xms4 n 0.42 4 {pgate kick inject}}
+    {xms4 n 0.42 10 {pgate kick inject}}
     {xms5 n 0.42 1 {inject ENH VSS}}
     {xms6 n 0.42 1 {kick ENHB VSS}}
     {xmd2 n 1 0.5 {ngate ENHB VSS}}
