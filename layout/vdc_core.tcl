@@ -413,6 +413,15 @@ foreach net $ports {
     incr number
 }
 
+# inner nets named on their spines, so that the extraction keeps the names benches probe
+foreach net $spines {
+    if {[lsearch $ports $net] >= 0} continue
+    set x [dict get $spine_x $net]
+    set y [expr {[tcl::mathfunc::max {*}[dict get $spans $net]]}]
+    box values [grid [expr {$x - 0.15}]]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.15}]]um [grid [expr {$y + 0.15}]]um
+    label $net c m2
+}
+
 select top cell
 save $top
 writeall force {*}[cellname list children $top]
