@@ -99,3 +99,17 @@ def test_restamp_from_a_corner_temperature():
     direct, _ = xhigh_repair.repair(text, 125, 2300)
     assert lengths(back, "xr1") == pytest.approx(35, rel=1e-6)
     assert lengths(hot, "xr1") == pytest.approx(lengths(direct, "xr1"), rel=1e-6)
+
+
+def test_corner_netlists_from_an_extraction(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "hot"\ntemp = 125\nparams = {xhigh_rs = 1700}\n')
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "pair.spice").write_text((CASES / "xhigh_two.sp").read_text())
+    with pytest.raises(xhigh_repair.RepairError):
+        xhigh_repair.corner_netlists(limits, ["pair"], extracted, tmp_path / "build")
+    xhigh_repair.corner_netlists(limits, ["pair"], extracted, tmp_path / "build", extension=".spice")
+    hot = (tmp_path / "build" / "hot" / "pair.sp").read_text()
+    assert "from " + str(extracted / "pair.spice") in hot
+    assert lengths(hot, "xr1") < 35
