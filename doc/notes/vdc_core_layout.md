@@ -1,0 +1,103 @@
+# vdc_core layout notes
+
+The core is drawn by layout/vdc_core.tcl, which `make layout` runs in Magic. It places the kit's device generators (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69, res_high_po_0p35 and cap_mim_m3_1) in rows and wires them with straight metal, and writes build/layout/vdc_core.mag and vdc_core.gds. The schematic ip/vdc_core.sp stays the LVS reference. It lost its estimated wire loads once the layout existed, since LVS refuses ideal capacitors and the extraction now gives the real ones. The picture is doc/vdc_core_layout.png, made by `make png` (scripts/layout_png.py).
+
+## Floorplan
+
+The cell is 97.8 um wide and 337.9 um tall (33,048 um2). The rows run from top to bottom in this order, each left-aligned against the wiring margin:
+
+| Row | Devices, left to right |
+|---|---|
+| PMOS mirror, 8/4 | dummy, M14a, M7a, M5, M15, M6, M7b, M14b, dummy |
+| PMOS cascodes, 8/1 | dummy, M16a, M11a, M9, M17, M10, M11b, M16b, dummy |
+| NMOS cascodes, 8/1 | dummy, M3a, M4a, M12a, M12b, M4b, M3b, dummy |
+| K pair, five rows of 8/2 | a 5 x 5 array: dummies all round a 3 x 3 centroid with M1 in the centre and M2a to M2h around it |
+| VREF stack | dummy, M8a to M8e (8/2 each), M13, dummy, M18 |
+| R | dummy strip, R (0.69 x 25.5 um), dummy strip |
+| Rc and Rn | dummy, Rc1, Rc2, Rc3, Rn1, Rn2, Rn3, dummy (0.35 x 82 um each) |
+| VREF hold | the 16 x 16 um MIM capacitor |
+| start-up PMOS | MS2, MS0, MS1a, then MS1b, MS1c, MS1d, MD1 |
+| start-up NMOS | MS3, MS4, MS5, MS6, MD2, MD3 |
+
+The start-up and power-down devices are drawn last as their own group, so a change there touches only the end of the script.
+
+## Matching
+
+M1 and the eight M2 units form a 3 x 3 common centroid with M1 in the centre, and a ring of sixteen dummies keeps every active unit's surroundings the same. The PMOS mirror units are placed symmetrically about M15, with M5 and M6 on either side of it, and the cascodes follow the same order in the row below, so each mirror unit has its cascode under it. The NMOS cascodes M3, M4 and M12 are 16 um wide in the schematic and are drawn as two 8 um halves in the order ABCCBA. M8 is five 8/2 units, the same size as the K-pair units, and M13 sits beside them. R is one 0.69 x 25.5 um segment between two dummy strips, since the behavioural res_xhigh_po body must not get free nodes (see the vdc_core design notes, "High-current state from the behavioural resistor"). Rc and Rn keep the schematic's three 82 um strips each, with a dummy strip at each end.
+
+Every dummy has all its terminals on its own supply (VSS for NMOS and resistors, VDDH for PMOS), so LVS drops it as a shorted device. The extraction keeps the dummies, which carry no current in simulation.
+
+Each device is drawn with the generator's guard ring: a p-tap ring for NMOS and resistors and an n-tap ring inside the n-well for PMOS. Every group is therefore surrounded by taps. The rings of a row are joined by one metal1 bar along their top edge, which runs to the VDDH or VSS spine.
+
+## Wiring
+
+Every device terminal gets a via to metal2 and a straight metal2 stub up into the channel above its row (down for the bottom ends of resistors). The channel has one metal3 track for each net of the row. Each track runs left to that net's metal2 spine in the margin on the left of the cell, so every net is one spine with one track per channel it touches. Drain and source stubs are offset away from the gate stub, which keeps metal2 spacing even on the 0.5 um devices of the power-down group. The MIM top plate reaches the VREF track on metal4 and via3, and its bottom plate is reached through the generator's metal4 strip on its right side.
+
+The ports are labelled on metal2 patches at the top ends of their spines, in the subcircuit's order (VDDH, VSS, ENH, ENHB, VREF, IBEA, IBTB). The inner nets are labelled on their spines as well. The extraction then keeps the names that benches probe, including rc1, rc2, rn1 and rn2, which LVS merges away as series resistor nodes.
+
+## Results
+
+From `signoff run signoff/vdc_core.toml` at commit b17bff2 (SIGNOFF PASS):
+
+| Check | Result |
+|---|---|
+| DRC | no error in the kit's KLayout deck or in Magic's full rules |
+| LVS | 50 devices and 7 ports match |
+| Extraction | capacitance only, 974 fF of wiring capacitance in all |
+| ref_drift_extracted | 105.87, 122.55 and 148.07 ppm/C at tt, slow and fast (extracted), limit 250 |
+| fault k_unit_source_on_vss | caught by LVS |
+
+The same bench on the schematic with its wire loads gives 105.65, 123.60 and 148.11 ppm/C (schematic, signoff/vdc.toml's drift bench on netlists stamped from the schematic at commit b17bff2).
+
+The wiring capacitance is larger than the schematic's estimates, because each net runs on a spine of up to 330 um:
+
+| Net | Extracted wiring | Former estimate |
+|---|---|---|
+| pgate | 100.6 fF | 10 fF |
+| ngate | 103.0 fF | 10 fF |
+| pcasc | 70.3 fF | 5 fF |
+| ncasc | 53.3 fF | 5 fF |
+| ksource | 55.7 fF | 5 fF |
+| VREF | 151.9 fF | 10 fF |
+| n8 | 27.7 fF | 3 fF |
+| kick | 30.5 fF | 2 fF |
+| IBEA | 16.1 fF | 10 fF |
+| IBTB | 11.4 fF | 10 fF |
+
+On pgate and ngate the wiring adds about 100 fF to a few hundred fF of gate capacitance, and it slows the start-up somewhat. The whole-macro benches at tt, with the extracted core (build/tt/vdc_core.sp) against the schematic with its wire loads, both at commit b17bff2 with main's start-up group:
+
+| Bench (signoff/vdc.toml) | Extracted core | Schematic core |
+|---|---|---|
+| drift, tt | 105.87 ppm/C, VREF 2.2298 V at 27 C | 105.65 ppm/C, VREF 2.2304 V |
+| startup, tt, longest settling (3.0 V, 5 mA) | 27.06 us | 25.03 us |
+| startup, tt, VOUT peak (5.5 V, 0 mA) | 1.7463 V | 1.7468 V |
+| enable, tt, VREF overshoot at 5.5 V | 0.0004 % | 0.0004 % |
+| second_state, slow, VOUT at 3.0 V | 1.7907 V | 1.7936 V |
+
+The schematic column was run from a scratch copy of signoff/vdc.toml whose core netlists were stamped from the schematic, so both columns use the same benches and divider.
+
+## How the drift row is run on the drawn core
+
+In the configuration of kind analog, $SIGNOFF_NETLIST holds signoff's own extraction of the core only, with res_xhigh_po at its drawn length, which stands for 25 C. The drift bench is therefore called with `--source-temp 25`, and it restamps R from the drawn length at each of its eight temperatures. vdc_refdiv is not drawn, so the bench takes it from its schematic (`--divider ip/vdc_refdiv.sp`), again from drawn lengths, and prints that it did. It refuses a divider file when the cells already hold vdc_refdiv, and fails when neither gives it. In the whole-macro configuration the same bench reads both cells from the per-corner netlists, which `make build` stamps for the corner's temperature from the extraction and the divider's schematic.
+
+## Failures met
+
+### Resistor tops left open
+
+The first LVS run found the three res_xhigh_po strips with their top ends on nets of their own, and ksource unmatched. The vias on those ends had been drawn as 0.26 um squares whose edges were each rounded to the 5 nm grid, and at a centre on a half step that left them 0.255 um tall. Magic then wrote no via1 cut under the square. The script now rounds the centre first and adds the half size, so every via keeps its full size.
+
+### Metal3 too close to the MIM capacitor
+
+DRC failed capm.2b_a in KLayout and capm.11 in Magic: unrelated metal3 must keep 1.34 um from the MIM layer and 1.2 um from its bottom plate. The VREF track sat 1 um above the capacitor, and a metal3 strap ran from the bottom plate down to the VSS track. The capacitor's tracks now keep 2 um from it, and the bottom plate is reached through the generator's metal4 strip and a via3 on the VSS track.
+
+### Probed nets renamed by the extraction
+
+The second_state bench sets initial conditions on rc1, rc2, rn1 and rn2 inside the core. On the first extraction those nets were named after their position (net_4_85_n186_11 and the like), because LVS merges series resistors and they had no schematic name to take, and ngspice stopped on the .ic line. Labelling every inner net on its spine fixed it.
+
+### Start-up group changed under the layout
+
+The start-up chain gained an enable switch at its top (MS2 moved from the bottom of the chain to VDDH, with the new net sw), the sense net went away, and MS4 became 0.42/10. The two start-up rows were redrawn to match, and LVS matched again with the same 50 devices.
+
+## Planted fault
+
+tests/cases/faults/k_unit_source_on_vss.patch straps the source of M2h, the corner unit of the centroid, to the VSS track instead of ksource. This is the kind of slip a one-word change in the row table makes. The [[fault]] entry in signoff/vdc_core.toml redraws the layout with `make -B layout`, and LVS reports the extra NMOS on VSS and the unmatched nets.
