@@ -11,6 +11,7 @@ set mim sky130_fd_pr__cap_mim_m3_1
 set pitch 0.8
 set margin 1.0
 set spine_pitch 0.8
+set startup_room 40.0
 
 load $top
 select top cell
@@ -205,6 +206,10 @@ mos_row cascode {
     {dp4 p 8 1 {VDDH VDDH VDDH}}
 }
 
+# room for the start-up group under the PMOS rows, next to pgate; the group itself is drawn last
+set startup_top $cursor
+set cursor [grid [expr {$cursor - $startup_room}]]
+
 # NMOS cascodes, each 16/1 as two 8/1 halves
 mos_row ncascode {
     {dn1 n 8 1 {VSS VSS VSS}}
@@ -216,6 +221,17 @@ mos_row ncascode {
     {xm3b n 8 1 {ngate ncasc n1}}
     {dn2 n 8 1 {VSS VSS VSS}}
 }
+
+# cascode bias resistors Rc and Rn, three 82 um strips each, dummies at the ends
+res_row rbias [list \
+    [list dr3 $highpo 82 {VSS VSS}] \
+    [list xrc1 $highpo 82 {pgate rc1}] \
+    [list xrc2 $highpo 82 {rc2 rc1}] \
+    [list xrc3 $highpo 82 {rc2 pcasc}] \
+    [list xrn1 $highpo 82 {ncasc rn1}] \
+    [list xrn2 $highpo 82 {rn2 rn1}] \
+    [list xrn3 $highpo 82 {rn2 ngate}] \
+    [list dr4 $highpo 82 {VSS VSS}]]
 
 # K pair: M1 at the centre of the 3 x 3 array, dummies all round
 mos_row centroid0 {
@@ -277,17 +293,6 @@ res_row rref [list \
     [list xr1 $xhigh 25.5 {ksource VSS}] \
     [list dr2 $xhigh 25.5 {VSS VSS}]]
 
-# cascode bias resistors Rc and Rn, three 82 um strips each, dummies at the ends
-res_row rbias [list \
-    [list dr3 $highpo 82 {VSS VSS}] \
-    [list xrc1 $highpo 82 {pgate rc1}] \
-    [list xrc2 $highpo 82 {rc2 rc1}] \
-    [list xrc3 $highpo 82 {rc2 pcasc}] \
-    [list xrn1 $highpo 82 {ncasc rn1}] \
-    [list xrn2 $highpo 82 {rn2 rn1}] \
-    [list xrn3 $highpo 82 {rn2 ngate}] \
-    [list dr4 $highpo 82 {VSS VSS}]]
-
 # VREF hold capacitor, top plate on VREF. Its tracks keep 2 um from the plates, because
 # unrelated metal3 must stay 1.34 um from the MIM layer; the bottom plate is reached through
 # the generator's metal4 strip on its right side.
@@ -310,27 +315,36 @@ set cursor [grid [expr {$vss_track - $margin}]]
 set row_right [expr {max($row_right, $x2)}]
 
 # start-up and power-down, drawn last as their own group
+set cursor $startup_top
+
+# The chain runs right to left in the first row and left to right in the second, so su1
+# meets at the left edge and every other chain node joins neighbours.
 mos_row startup_p1 {
-    {xms2 p 0.42 1 {sw ENHB VDDH}}
-    {xms0 p 0.42 20 {su0 su0 sw}}
     {xms1a p 0.42 20 {su1 VREF su0}}
+    {xms0 p 0.42 20 {su0 su0 sw}}
+    {xms2 p 0.42 1 {sw ENHB VDDH}}
 }
 
 mos_row startup_p2 {
-    {xms1b p 0.42 20 {su2 VREF su1}}
-    {xms1c p 0.42 20 {su3 VREF su2}}
-    {xms1d p 0.42 20 {kick VREF su3}}
+    {xms1b p 0.42 20 {su1 VREF su2}}
+    {xms1c p 0.42 20 {su2 VREF su3}}
+    {xms1d p 0.42 20 {su3 VREF kick}}
     {xmd1 p 1 0.5 {pgate ENH VDDH}}
 }
 
 mos_row startup_n {
+    {xms6 n 0.42 1 {VSS ENHB kick}}
     {xms3 n 8 2 {kick ngate VSS}}
     {xms4 n 0.42 10 {pgate kick inject}}
     {xms5 n 0.42 1 {inject ENH VSS}}
-    {xms6 n 0.42 1 {kick ENHB VSS}}
     {xmd2 n 1 0.5 {ngate ENHB VSS}}
     {xmd3 n 1 0.5 {VREF ENHB VSS}}
 }
+
+if {$cursor < $startup_top - $startup_room} {
+    error "the start-up group needs [expr {$startup_top - $cursor}] um, more than its room"
+}
+puts [format "start-up group: %.2f of %.2f um" [expr {$startup_top - $cursor}] $startup_room]
 
 # stubs and vias up to the channel tracks
 foreach item $stubs {
@@ -351,14 +365,21 @@ foreach item $stubs {
     via2 [expr {($x1 + $x2) / 2.0}] $track
 }
 
-# one metal2 spine a net on the left, ports first in the subcircuit's order
+# One metal2 spine a net on the left, the ports outermost. A net that
+# stays in one channel (the start-up chain, n4, n8, the resistor taps) keeps a short track
+# between its own stubs instead, which keeps the slow start-up nodes light.
 set ports {VDDH VSS ENH ENHB VREF IBEA IBTB}
-set spines $ports
+set channel_count [dict create]
 dict for {channel nets} $tracks {
-    dict for {net y} $nets {
-        if {[lsearch $spines $net] < 0} {lappend spines $net}
-    }
+    dict for {net y} $nets {dict incr channel_count $net}
 }
+set inner {}
+dict for {net count} $channel_count {
+    if {$count > 1 && [lsearch $ports $net] < 0} {lappend inner [list $net $count]}
+}
+set spines {}
+foreach item [lsort -integer -index 1 $inner] {lappend spines [lindex $item 0]}
+lappend spines {*}$ports
 set spine_x [dict create]
 set index 0
 foreach net $spines {
@@ -366,21 +387,29 @@ foreach net $spines {
     incr index
 }
 
-# tracks from their spine to their last stub
+# tracks from their spine, or their first stub, to their last stub
 set reach [dict create]
+set start [dict create]
 foreach item $stubs {
     lassign $item channel net x y side
     set key "$channel $net"
     if {![dict exists $reach $key] || [dict get $reach $key] < $x} {dict set reach $key $x}
+    if {![dict exists $start $key] || [dict get $start $key] > $x} {dict set start $key $x}
 }
 set spans [dict create]
+set local_labels {}
 dict for {channel nets} $tracks {
     dict for {net y} $nets {
-        set x0 [dict get $spine_x $net]
         set x1 [dict get $reach "$channel $net"]
+        if {[dict exists $spine_x $net]} {
+            set x0 [dict get $spine_x $net]
+            via2 $x0 $y
+            dict lappend spans $net $y
+        } else {
+            set x0 [dict get $start "$channel $net"]
+            lappend local_labels [list $net $x0 $y]
+        }
         rect m3 [expr {$x0 - 0.19}] [expr {$y - 0.19}] [expr {$x1 + 0.19}] [expr {$y + 0.19}]
-        via2 $x0 $y
-        dict lappend spans $net $y
     }
 }
 
@@ -413,13 +442,18 @@ foreach net $ports {
     incr number
 }
 
-# inner nets named on their spines, so that the extraction keeps the names benches probe
+# inner nets named on their spines or tracks, so that the extraction keeps the names benches probe
 foreach net $spines {
     if {[lsearch $ports $net] >= 0} continue
     set x [dict get $spine_x $net]
     set y [expr {[tcl::mathfunc::max {*}[dict get $spans $net]]}]
     box values [grid [expr {$x - 0.15}]]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.15}]]um [grid [expr {$y + 0.15}]]um
     label $net c m2
+}
+foreach item $local_labels {
+    lassign $item net x y
+    box values [grid [expr {$x - 0.15}]]um [grid [expr {$y - 0.15}]]um [grid [expr {$x + 0.15}]]um [grid [expr {$y + 0.15}]]um
+    label $net c m3
 }
 
 select top cell
