@@ -4,22 +4,22 @@ The core is drawn by layout/vdc_core.tcl, which `make layout` runs in Magic. It 
 
 ## Floorplan
 
-The cell is 97.8 um wide and 337.9 um tall (33,048 um2). The rows run from top to bottom in this order, each left-aligned against the wiring margin:
+The cell is 89.0 um wide and 337.9 um tall (30,078 um2). The rows run from top to bottom in this order, each left-aligned against the wiring margin:
 
 | Row | Devices, left to right |
 |---|---|
 | PMOS mirror, 8/4 | dummy, M14a, M7a, M5, M15, M6, M7b, M14b, dummy |
 | PMOS cascodes, 8/1 | dummy, M16a, M11a, M9, M17, M10, M11b, M16b, dummy |
+| start-up PMOS, two rows | MS1a, MS0, MS2, then MS1b, MS1c, MS1d, MD1 |
+| start-up NMOS | MS6, MS3, MS4, MS5, MD2, MD3 |
 | NMOS cascodes, 8/1 | dummy, M3a, M4a, M12a, M12b, M4b, M3b, dummy |
+| Rc and Rn | dummy, Rc1, Rc2, Rc3, Rn1, Rn2, Rn3, dummy (0.35 x 82 um each) |
 | K pair, five rows of 8/2 | a 5 x 5 array: dummies all round a 3 x 3 centroid with M1 in the centre and M2a to M2h around it |
 | VREF stack | dummy, M8a to M8e (8/2 each), M13, dummy, M18 |
 | R | dummy strip, R (0.69 x 25.5 um), dummy strip |
-| Rc and Rn | dummy, Rc1, Rc2, Rc3, Rn1, Rn2, Rn3, dummy (0.35 x 82 um each) |
 | VREF hold | the 16 x 16 um MIM capacitor |
-| start-up PMOS | MS2, MS0, MS1a, then MS1b, MS1c, MS1d, MD1 |
-| start-up NMOS | MS3, MS4, MS5, MS6, MD2, MD3 |
 
-The start-up and power-down devices are drawn last as their own group, so a change there touches only the end of the script.
+The start-up and power-down devices are drawn last in the script as their own group, into a 40 um slot kept free under the PMOS rows, so a change there touches only the end of the script. The script stops with an error if the group outgrows its slot (it takes 39.1 um now). The slot sits next to pgate, and Rc and Rn sit between the NMOS cascodes and the K pair, so pgate, ngate, pcasc and ncasc stay short. The start-up chain runs right to left in its first row and left to right in its second, so each node between two chain devices joins neighbouring terminals and su1 meets at the left edge.
 
 ## Matching
 
@@ -31,48 +31,51 @@ Each device is drawn with the generator's guard ring: a p-tap ring for NMOS and 
 
 ## Wiring
 
-Every device terminal gets a via to metal2 and a straight metal2 stub up into the channel above its row (down for the bottom ends of resistors). The channel has one metal3 track for each net of the row. Each track runs left to that net's metal2 spine in the margin on the left of the cell, so every net is one spine with one track per channel it touches. Drain and source stubs are offset away from the gate stub, which keeps metal2 spacing even on the 0.5 um devices of the power-down group. The MIM top plate reaches the VREF track on metal4 and via3, and its bottom plate is reached through the generator's metal4 strip on its right side.
+Every device terminal gets a via to metal2 and a straight metal2 stub up into the channel above its row (down for the bottom ends of resistors). The channel has one metal3 track for each net of the row. A net that touches more than one channel has a metal2 spine in the margin on the left of the cell, and its tracks run left to that spine. A net that stays in one channel (n4, n8, sw, su0, su2, su3, inject and the taps of Rc and Rn) keeps a short track between its own stubs. The spines of nets with few channels sit nearest the cell and the ports are outermost. Drain and source stubs are offset away from the gate stub, which keeps metal2 spacing even on the 0.5 um devices of the power-down group. The MIM top plate reaches the VREF track on metal4 and via3, and its bottom plate is reached through the generator's metal4 strip on its right side.
 
-The ports are labelled on metal2 patches at the top ends of their spines, in the subcircuit's order (VDDH, VSS, ENH, ENHB, VREF, IBEA, IBTB). The inner nets are labelled on their spines as well. The extraction then keeps the names that benches probe, including rc1, rc2, rn1 and rn2, which LVS merges away as series resistor nodes.
+The ports are labelled on metal2 patches at the top ends of their spines, in the subcircuit's order (VDDH, VSS, ENH, ENHB, VREF, IBEA, IBTB). The inner nets are labelled on their spines or tracks as well. The extraction then keeps the names that benches probe, including rc1, rc2, rn1 and rn2, which LVS merges away as series resistor nodes.
 
 ## Results
 
-From `signoff run signoff/vdc_core.toml` at commit b17bff2 (SIGNOFF PASS):
+From `signoff run signoff/vdc_core.toml` at commit 2920daf (SIGNOFF PASS):
 
 | Check | Result |
 |---|---|
 | DRC | no error in the kit's KLayout deck or in Magic's full rules |
 | LVS | 50 devices and 7 ports match |
-| Extraction | capacitance only, 974 fF of wiring capacitance in all |
+| Extraction | capacitance only, 827 fF of wiring capacitance in all |
 | ref_drift_extracted | 105.87, 122.55 and 148.07 ppm/C at tt, slow and fast (extracted), limit 250 |
 | fault k_unit_source_on_vss | caught by LVS |
 
-The same bench on the schematic with its wire loads gives 105.65, 123.60 and 148.11 ppm/C (schematic, signoff/vdc.toml's drift bench on netlists stamped from the schematic at commit b17bff2).
+The same bench on the schematic with its wire loads gives 105.65, 123.60 and 148.11 ppm/C (schematic, signoff/vdc.toml's drift bench on netlists stamped from the schematic with its wire loads at commit 9951411).
 
-The wiring capacitance is larger than the schematic's estimates, because each net runs on a spine of up to 330 um:
+The wiring capacitance is larger than the schematic's estimates, mostly because a net that leaves its row runs on a spine and on tracks out to the margin:
 
 | Net | Extracted wiring | Former estimate |
 |---|---|---|
-| pgate | 100.6 fF | 10 fF |
-| ngate | 103.0 fF | 10 fF |
-| pcasc | 70.3 fF | 5 fF |
-| ncasc | 53.3 fF | 5 fF |
-| ksource | 55.7 fF | 5 fF |
-| VREF | 151.9 fF | 10 fF |
-| n8 | 27.7 fF | 3 fF |
-| kick | 30.5 fF | 2 fF |
-| IBEA | 16.1 fF | 10 fF |
+| pgate | 83.8 fF | 10 fF |
+| ngate | 85.9 fF | 10 fF |
+| pcasc | 58.9 fF | 5 fF |
+| ncasc | 36.6 fF | 5 fF |
+| ksource | 52.0 fF | 5 fF |
+| VREF | 140.6 fF | 10 fF |
+| n8 | 23.9 fF | 3 fF |
+| kick | 26.4 fF | 2 fF |
+| su0 | 12.7 fF | none |
+| su1 | 5.5 fF | none |
+| IBEA | 17.8 fF | 10 fF |
 | IBTB | 11.4 fF | 10 fF |
 
-On pgate and ngate the wiring adds about 100 fF to a few hundred fF of gate capacitance, and it slows the start-up somewhat. The whole-macro benches at tt, with the extracted core (build/tt/vdc_core.sp) against the schematic with its wire loads, both at commit b17bff2 with main's start-up group:
+The start-up settling is the figure that feels it. The sense chain runs on a few tens of nA, so a few fF on su0 to su3 and on kick show directly in the time the core takes to wake. A first floorplan with the start-up group at the bottom of the cell and every net on a spine (974 fF of wiring, about 20 fF on each of su0 and su2, commit b17bff2) settled in 27.06 us at tt, 3.0 V and 5 mA. Scaling the extracted wiring by hand showed that the start-up nets and VREF carried most of that, which is why the group moved under the PMOS rows and the one-channel nets lost their spines. The whole-macro benches compare the extracted core of commit 2920daf (build/tt/vdc_core.sp) with the schematic and its wire loads as of commit 9951411:
 
 | Bench (signoff/vdc.toml) | Extracted core | Schematic core |
 |---|---|---|
 | drift, tt | 105.87 ppm/C, VREF 2.2298 V at 27 C | 105.65 ppm/C, VREF 2.2304 V |
-| startup, tt, longest settling (3.0 V, 5 mA) | 27.06 us | 25.03 us |
+| startup, tt, longest settling (3.0 V, 5 mA) | 26.15 us | 25.03 us |
 | startup, tt, VOUT peak (5.5 V, 0 mA) | 1.7463 V | 1.7468 V |
+| startup, tt, lowest final VOUT (3.0 V, 5 mA) | 1.7391 V | 1.7397 V |
 | enable, tt, VREF overshoot at 5.5 V | 0.0004 % | 0.0004 % |
-| second_state, slow, VOUT at 3.0 V | 1.7907 V | 1.7936 V |
+| second_state, slow, VOUT at 3.0 V | 1.7932 V | 1.7936 V |
 
 The schematic column was run from a scratch copy of signoff/vdc.toml whose core netlists were stamped from the schematic, so both columns use the same benches and divider.
 
@@ -92,11 +95,11 @@ DRC failed capm.2b_a in KLayout and capm.11 in Magic: unrelated metal3 must keep
 
 ### Probed nets renamed by the extraction
 
-The second_state bench sets initial conditions on rc1, rc2, rn1 and rn2 inside the core. On the first extraction those nets were named after their position (net_4_85_n186_11 and the like), because LVS merges series resistors and they had no schematic name to take, and ngspice stopped on the .ic line. Labelling every inner net on its spine fixed it.
+The second_state bench sets initial conditions on rc1, rc2, rn1 and rn2 inside the core. On the first extraction those nets were named after their position (net_4_85_n186_11 and the like), because LVS merges series resistors and they had no schematic name to take, and ngspice stopped on the .ic line. Labelling every inner net on its spine or track fixed it.
 
 ### Start-up group changed under the layout
 
-The start-up chain gained an enable switch at its top (MS2 moved from the bottom of the chain to VDDH, with the new net sw), the sense net went away, and MS4 became 0.42/10. The two start-up rows were redrawn to match, and LVS matched again with the same 50 devices.
+While the core was being drawn, the start-up chain gained an enable switch at its top (MS2 moved from the bottom of the chain to VDDH, with the new net sw), the sense net went away, and MS4 became 0.42/10. The start-up rows were redrawn to match, and LVS matched again with the same 50 devices.
 
 ## Planted fault
 
