@@ -102,4 +102,4 @@ At ss with res and cap low, -40 C, the line sweep of the whole macro landed at 4
 
 A transient from that state (.ic on every core node, VREFD and VOUT, VDDH held at 4.1 V, same crossing) stays in it for 60 us, because it is an equilibrium of the model whatever the start-up does. With ksource started anywhere from 0 to 200 V and every other node as in the state, the core leaves it and VOUT reaches 1.844 V within the same 60 us. From 250 V up it stays. These runs were made with the start-up circuit before the change above.
 
-The row second_state_exit starts the whole macro in that state at every corner, with the PMOS-side nodes taken relative to VDDH and ksource at 3.0 V, and holds VOUT inside the window 60 us later at 3.0, 4.1 and 5.5 V. At slow (ss, 3.0 V, -40 C) it gives 1.7936 to 1.7988 V (schematic). The sweep landing on the false solution depends on gmin stepping between sweep points, so the DC benches must keep an operating point that a transient confirms.
+The row second_state_exit starts the whole macro in that state at every corner, with the PMOS-side nodes taken relative to VDDH and ksource at 3.0 V, and holds VOUT inside the window 60 us later at 3.0, 4.1 and 5.5 V. At slow (ss, 3.0 V, -40 C) it gives 1.7936 to 1.7988 V (schematic). The sweep landing on the false solution depends on gmin stepping between sweep points. With the changed start-up the same sweep still lands on it at 4.1 V, so the DC benches must keep an operating point that a transient confirms. A 1 ms supply ramp from 0 to 5.5 V of the core and divider at the same crossing stays on the intended state throughout (VREF 2.3622 V at 3.0 V, 2.3632 V at 4.1 V, ksource at most 60 mV), as did the 10 us ramps of the sections above.
