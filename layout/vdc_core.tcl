@@ -90,17 +90,15 @@ proc channel_nets {devices index} {
     return $nets
 }
 
-set rows {}
 set cursor 0.0
 set left 0.0
 set bars {}
 set tracks [dict create]
-set row_right 0.0
 
 # A row of MOS devices, top-aligned so that their guard rings line up under one metal1 bar.
 # Each device: name kind w l {drain gate source}
 proc mos_row {row devices} {
-    global cursor left pitch margin nmos pmos bars tracks row_right
+    global cursor left pitch margin nmos pmos bars tracks
     set nets {}
     foreach device $devices {
         foreach net [lindex $device end] {
@@ -141,14 +139,13 @@ proc mos_row {row devices} {
     }
     if {$kind eq "p"} {set supply VDDH} else {set supply VSS}
     lappend bars [list $supply $ring_y $x]
-    set row_right [expr {max($row_right, $x)}]
     set cursor $bottom
 }
 
 # A row of resistors of one length, tops in the channel above and bottoms in the one below.
 # Each resistor: name device length {top bottom}
 proc res_row {row devices} {
-    global cursor left pitch margin bars tracks row_right
+    global cursor left pitch margin bars tracks
     set above [channel_nets $devices 0]
     set below [channel_nets $devices 1]
     set index 0
@@ -171,7 +168,6 @@ proc res_row {row devices} {
         set bottom $y1
     }
     lappend bars [list VSS [expr {$row_top - 0.265}] $x]
-    set row_right [expr {max($row_right, $x)}]
     set index 0
     foreach net $below {
         dict set tracks $row.below $net [grid [expr {$bottom - $margin - $index * $pitch}]]
@@ -312,7 +308,6 @@ rect m4 [expr {$cap_x + 8.43}] $vss_track [expr {$cap_x + 8.91}] [expr {$cap_y -
 via3 [expr {$cap_x + 8.67}] $vss_track
 lappend stubs [list hold.below VSS [expr {$cap_x + 8.67}] 0 none]
 set cursor [grid [expr {$vss_track - $margin}]]
-set row_right [expr {max($row_right, $x2)}]
 
 # start-up and power-down, drawn last as their own group
 set cursor $startup_top
@@ -365,9 +360,9 @@ foreach item $stubs {
     via2 [expr {($x1 + $x2) / 2.0}] $track
 }
 
-# One metal2 spine a net on the left, the ports outermost. A net that
-# stays in one channel (the start-up chain, n4, n8, the resistor taps) keeps a short track
-# between its own stubs instead, which keeps the slow start-up nodes light.
+# One metal2 spine a net on the left, the ports outermost. A net that stays in one channel
+# (the start-up chain, n4, n8, the resistor taps) keeps a short track between its own stubs
+# instead, which keeps the slow start-up nodes light.
 set ports {VDDH VSS ENH ENHB VREF IBEA IBTB}
 set channel_count [dict create]
 dict for {channel nets} $tracks {
