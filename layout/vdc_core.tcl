@@ -270,16 +270,12 @@ mos_row centroid4 {
     {dk16 n 8 2 {VSS VSS VSS}}
 }
 
-# VREF stack: M8 (40/2) as five 8/2 units with M13 beside it, and the ksource clamp M18
+# VREF stack: M8 in one 40 um finger with M13 beside it, and the ksource clamp M18.
+# Five 8/2 units fall in another bin of the kit's model and put VREF 2 mV low at the fast
+# corner, so M8 stays one device as in the schematic.
 mos_row vref {
-    {dn3 n 8 2 {VSS VSS VSS}}
-    {xm8a n 8 2 {n8 n8 VSS}}
-    {xm8b n 8 2 {n8 n8 VSS}}
-    {xm8c n 8 2 {n8 n8 VSS}}
-    {xm8d n 8 2 {n8 n8 VSS}}
-    {xm8e n 8 2 {n8 n8 VSS}}
+    {xm8 n 40 2 {n8 n8 VSS}}
     {xm13 n 1.15 5 {VREF VREF n8}}
-    {dn4 n 8 2 {VSS VSS VSS}}
     {xm18 n 0.42 4 {ksource ksource VSS}}
 }
 
