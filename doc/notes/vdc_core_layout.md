@@ -4,7 +4,7 @@ The core is drawn by layout/vdc_core.tcl, which `make layout` runs in Magic. It 
 
 ## Floorplan
 
-The cell is 89.0 um wide and 337.9 um tall (30,078 um2). The rows run from top to bottom in this order, each left-aligned against the wiring margin:
+The cell is 89.0 um wide and 369.9 um tall (32,927 um2). The rows run from top to bottom in this order, each left-aligned against the wiring margin:
 
 | Row | Devices, left to right |
 |---|---|
@@ -15,7 +15,7 @@ The cell is 89.0 um wide and 337.9 um tall (30,078 um2). The rows run from top t
 | NMOS cascodes, 8/1 | dummy, M3a, M4a, M12a, M12b, M4b, M3b, dummy |
 | Rc and Rn | dummy, Rc1, Rc2, Rc3, Rn1, Rn2, Rn3, dummy (0.35 x 82 um each) |
 | K pair, five rows of 8/2 | a 5 x 5 array: dummies all round a 3 x 3 centroid with M1 in the centre and M2a to M2h around it |
-| VREF stack | dummy, M8a to M8e (8/2 each), M13, dummy, M18 |
+| VREF stack | M8 (one 40/2 finger), M13, M18 |
 | R | dummy strip, R (0.69 x 25.5 um), dummy strip |
 | VREF hold | the 16 x 16 um MIM capacitor |
 
@@ -23,7 +23,7 @@ The start-up and power-down devices are drawn last in the script as their own gr
 
 ## Matching
 
-M1 and the eight M2 units form a 3 x 3 common centroid with M1 in the centre, and a ring of sixteen dummies keeps every active unit's surroundings the same. The PMOS mirror units are placed symmetrically about M15, with M5 and M6 on either side of it, and the cascodes follow the same order in the row below, so each mirror unit has its cascode under it. The NMOS cascodes M3, M4 and M12 are 16 um wide in the schematic and are drawn as two 8 um halves in the order ABCCBA. M8 is five 8/2 units, the same size as the K-pair units, and M13 sits beside them. R is one 0.69 x 25.5 um segment between two dummy strips, since the behavioural res_xhigh_po body must not get free nodes (see the vdc_core design notes, "High-current state from the behavioural resistor"). Rc and Rn keep the schematic's three 82 um strips each, with a dummy strip at each end.
+M1 and the eight M2 units form a 3 x 3 common centroid with M1 in the centre, and a ring of sixteen dummies keeps every active unit's surroundings the same. The PMOS mirror units are placed symmetrically about M15, with M5 and M6 on either side of it, and the cascodes follow the same order in the row below, so each mirror unit has its cascode under it. The NMOS cascodes M3, M4 and M12 are 16 um wide in the schematic and are drawn as two 8 um halves in the order ABCCBA. M8 is one 40 um finger, as in the schematic, and M13 sits beside it (see "VREF low at the fast corner" below for why it is not split into units). R is one 0.69 x 25.5 um segment between two dummy strips, since the behavioural res_xhigh_po body must not get free nodes (see the vdc_core design notes, "High-current state from the behavioural resistor"). Rc and Rn keep the schematic's three 82 um strips each, with a dummy strip at each end.
 
 Every dummy has all its terminals on its own supply (VSS for NMOS and resistors, VDDH for PMOS), so LVS drops it as a shorted device. The extraction keeps the dummies, which carry no current in simulation.
 
@@ -37,14 +37,14 @@ The ports are labelled on metal2 patches at the top ends of their spines, in the
 
 ## Results
 
-From `signoff run signoff/vdc_core.toml` at commit 2920daf (SIGNOFF PASS):
+From `signoff run signoff/vdc_core.toml` at commit 0d11a6e (SIGNOFF PASS):
 
 | Check | Result |
 |---|---|
 | DRC | no error in the kit's KLayout deck or in Magic's full rules |
 | LVS | 50 devices and 7 ports match |
-| Extraction | capacitance only, 827 fF of wiring capacitance in all |
-| ref_drift_extracted | 105.87, 122.55 and 148.07 ppm/C at tt, slow and fast (extracted), limit 250 |
+| Extraction | capacitance only, 817 fF of wiring capacitance in all |
+| ref_drift_extracted | 105.59, 123.12 and 147.99 ppm/C at tt, slow and fast (extracted), limit 250 |
 | fault k_unit_source_on_vss | caught by LVS |
 
 The same bench on the schematic with its wire loads gives 105.65, 123.60 and 148.11 ppm/C (schematic, signoff/vdc.toml's drift bench on netlists stamped from the schematic with its wire loads at commit 9951411).
@@ -57,25 +57,28 @@ The wiring capacitance is larger than the schematic's estimates, mostly because 
 | ngate | 85.9 fF | 10 fF |
 | pcasc | 58.9 fF | 5 fF |
 | ncasc | 36.6 fF | 5 fF |
-| ksource | 52.0 fF | 5 fF |
-| VREF | 140.6 fF | 10 fF |
-| n8 | 23.9 fF | 3 fF |
+| ksource | 50.0 fF | 5 fF |
+| VREF | 139.2 fF | 10 fF |
+| n8 | 12.4 fF | 3 fF |
 | kick | 26.4 fF | 2 fF |
 | su0 | 12.7 fF | none |
 | su1 | 5.5 fF | none |
 | IBEA | 17.8 fF | 10 fF |
 | IBTB | 11.4 fF | 10 fF |
 
-The start-up settling is the figure that feels it. The sense chain runs on a few tens of nA, so a few fF on su0 to su3 and on kick show directly in the time the core takes to wake. A first floorplan with the start-up group at the bottom of the cell and every net on a spine (974 fF of wiring, about 20 fF on each of su0 and su2, commit b17bff2) settled in 27.06 us at tt, 3.0 V and 5 mA. Scaling the extracted wiring by hand showed that the start-up nets and VREF carried most of that, which is why the group moved under the PMOS rows and the one-channel nets lost their spines. The whole-macro benches compare the extracted core of commit 2920daf (build/tt/vdc_core.sp) with the schematic and its wire loads as of commit 9951411:
+The start-up settling is the figure that feels it. The sense chain runs on a few tens of nA, so a few fF on su0 to su3 and on kick show directly in the time the core takes to wake. A first floorplan with the start-up group at the bottom of the cell and every net on a spine (974 fF of wiring, about 20 fF on each of su0 and su2, commit b17bff2) settled in 27.06 us at tt, 3.0 V and 5 mA. Scaling the extracted wiring by hand showed that the start-up nets and VREF carried most of that, which is why the group moved under the PMOS rows and the one-channel nets lost their spines. The whole-macro benches compare the extracted core of commit 0d11a6e (build/CORNER/vdc_core.sp) with the schematic and its wire loads as of commit 9951411:
 
 | Bench (signoff/vdc.toml) | Extracted core | Schematic core |
 |---|---|---|
-| drift, tt | 105.87 ppm/C, VREF 2.2298 V at 27 C | 105.65 ppm/C, VREF 2.2304 V |
+| drift, tt | 105.59 ppm/C, VREF 2.2305 V at 27 C | 105.65 ppm/C, VREF 2.2304 V |
 | startup, tt, longest settling (3.0 V, 5 mA) | 26.15 us | 25.03 us |
-| startup, tt, VOUT peak (5.5 V, 0 mA) | 1.7463 V | 1.7468 V |
-| startup, tt, lowest final VOUT (3.0 V, 5 mA) | 1.7391 V | 1.7397 V |
+| startup, tt, VOUT peak (5.5 V, 0 mA) | 1.7469 V | 1.7468 V |
+| startup, tt, lowest final VOUT (3.0 V, 5 mA) | 1.7397 V | 1.7397 V |
+| startup, slow, longest settling (3.0 V, 5 mA) | 35.72 us | 33.01 us |
 | enable, tt, VREF overshoot at 5.5 V | 0.0004 % | 0.0004 % |
-| second_state, slow, VOUT at 3.0 V | 1.7932 V | 1.7936 V |
+| second_state, slow, VOUT at 3.0 V | 1.7929 V | 1.7936 V |
+| load_step, fast, load_apply (VOUT minimum) | 1.6212 V | 1.6209 V |
+| line, fast, line_reg | 13.553 mV | 13.518 mV |
 
 The schematic column was run from a scratch copy of signoff/vdc.toml whose core netlists were stamped from the schematic, so both columns use the same benches and divider.
 
@@ -96,6 +99,10 @@ DRC failed capm.2b_a in KLayout and capm.11 in Magic: unrelated metal3 must keep
 ### Probed nets renamed by the extraction
 
 The second_state bench sets initial conditions on rc1, rc2, rn1 and rn2 inside the core. On the first extraction those nets were named after their position (net_4_85_n186_11 and the like), because LVS merges series resistors and they had no schematic name to take, and ngspice stopped on the .ic line. Labelling every inner net on its spine or track fixed it.
+
+### VREF low at the fast corner
+
+The first drawing split M8 (40/2) into five 8/2 units like the K pair, and the extracted VREF came out 1.9 mV low at the fast corner (2.2098 V against 2.2117 V at 27 C), 0.6 mV low at tt and 0.5 mV high at slow. The load_step bench then missed load_apply at fast, 1.6196 V against its 1.62 V limit (the schematic gave 1.6209 V). A schematic with M8 written as five 8/2 devices gave the same 2.2097 V, so the shift comes from the kit's model, whose bins treat an 8 um finger differently from a 40 um one, and not from the wiring. M8 is now one 40 um finger as in the schematic. VREF agrees with the schematic within 0.1 mV at all three corners, and load_apply is 1.6212 V. The NMOS cascodes stay split into 8 um halves. They set only the headroom of M1, M2 and the mirrors, and VREF shows no trace of them.
 
 ### Start-up group changed under the layout
 
