@@ -1,6 +1,16 @@
 * VDDH-level input buffers for EN and TRIM, and EN in the VOUT domain
 .subckt vdc_inbuf VDDH VSS VDDL EN TRIM0 TRIM1 TRIM2 TRIM3 ENH ENHB ENL T0 T0B T1 T1B T2 T2B T3 T3B
 
+* enable pull-down
+* An open EN pin must read low, so the converter stays off. The stack is long so that
+* a driven-high pin, often tied to VDDH, costs only about 2.5 uA at 5.5 V.
+xenpd0 EN VDDH enpd1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenpd1 enpd1 VDDH enpd2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenpd2 enpd2 VDDH enpd3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenpd3 enpd3 VDDH enpd4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenpd4 enpd4 VDDH enpd5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenpd5 enpd5 VDDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * enable, true and complement
 * wider stages, ENH and ENHB reach every block
 xenbn ENHB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
