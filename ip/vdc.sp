@@ -33,8 +33,3 @@ cw_isns ISNS VSS 20f
 cw_muxo MUXO VSS 10f
 cw_atest ATEST VSS 50f
 .ends vdc
-
-* ATEST follower
-.subckt vdc_testbuf VDDH VSS IN OUT EN ENB IBTB
-xamp VDDH VSS IN OUT OUT EN ENB IBTB vdc_testamp
-.ends vdc_testbuf

@@ -1,4 +1,4 @@
-* VDC output stage: pass device, sense copy, trimmed divider, test sink
+* VDC output stage: pass device, sense copy, trimmed divider, test sink (divider and tap tree typed out by scripts/divider_taps.py)
 .subckt vdc_out VDDH VSS PG VOUT VFB ISNS T0 T0B T1 T1B T2 T2B T3 T3B SINK
 
 * pass device, 20 x 200 um, sized for 5 mA at ss, 3.0 V, -40 C

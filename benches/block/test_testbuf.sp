@@ -1,7 +1,7 @@
 * vdc_testbuf block bench: DC error, loop phase margin and off state
 .include ../../build/models/tt.spice
 .include ../../ip/vdc_testamp.sp
-.include ../../ip/vdc.sp
+.include ../../ip/vdc_testbuf.sp
 
 * corner: tt 1u 27, slow 0.39u -40, fast 3.1u 125
 .param ib=1u

@@ -1,7 +1,7 @@
 * vdc_testbuf mismatch bench: DC error at tt for one seed (add .option seed=N)
 .include ../../build/models/tt_mm.spice
 .include ../../ip/vdc_testamp.sp
-.include ../../ip/vdc.sp
+.include ../../ip/vdc_testbuf.sp
 
 .param ib=1u
 .temp 27

@@ -4,7 +4,7 @@
 .include ../../build/tt/vdc_refdiv.sp
 .include ../../ip/vdc_testmux.sp
 .include ../../ip/vdc_testamp.sp
-.include ../../ip/vdc.sp
+.include ../../ip/vdc_testbuf.sp
 .include ../lib/loads.sp
 .param supply=5.0
 .temp 27

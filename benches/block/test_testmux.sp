@@ -2,7 +2,7 @@
 .include ../../build/models/tt.spice
 .include ../../ip/vdc_testmux.sp
 .include ../../ip/vdc_testamp.sp
-.include ../../ip/vdc.sp
+.include ../../ip/vdc_testbuf.sp
 
 * corner: tt 1u 27, slow 0.39u -40, fast 3.1u 125
 .param ib=1u vdd=5.0 vref=2.4 vfb=1.5

@@ -2,6 +2,8 @@
 
 The test buffer copies VREF or VFB from the mux onto ATEST, which the tester loads with 1 MOhm and 50 pF. It is a two-stage follower: an NMOS pair with a PMOS mirror load, then a PMOS common-source output stage with an NMOS current sink. IBTB (1 uA at tt) goes through a series switch into a diode of two unit NMOS. The tail is six units (3 uA at tt) and the output sink is sixteen units (8 uA at tt). All bias currents follow IBTB over the corners, so the ratio of the two transconductances, and with it the phase margin, stays nearly constant.
 
+The amplifier is its own cell, vdc_testamp (ip/vdc_testamp.sp), and vdc_testbuf (ip/vdc_testbuf.sp) only closes it as a follower. Both are listed as library cells in the sign-off configuration, because the decks include the top cell and no longer find vdc_testbuf there. Note that a listed parent hides its child's layout, so once vdc_testamp is drawn, vdc_testbuf must either be drawn with it or leave the list.
+
 ## Sizes
 
 | Device | W/L (um) | Reason |
