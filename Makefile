@@ -6,7 +6,7 @@ CORNERS := tt slow fast
 LIMITS := signoff/vdc.limits.toml
 CORNER_NETLISTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CORNER_CELLS),build/$(corner)/$(cell).sp))
 
-.PHONY: all build models function test signoff check clean
+.PHONY: all build models function test signoff check clean crossings
 
 all: build
 
@@ -34,6 +34,24 @@ test: build
 
 signoff: build
 	signoff run signoff/vdc.toml
+
+# range crossings, outside CI: each block's shortest bench once at each crossing corner
+# Two lanes of benches run side by side. A bench never runs twice at once, since each run empties its own folder.
+CROSSINGS := benches/crossings/crossings.toml
+CROSSING_CORNERS := ff_3v0_hot ss_5v5_cold ss_3v0_hot ss_rclow_cold ff_rchigh_hot
+CROSSING_LANE_A := function drift line loop atest atest_loop
+CROSSING_LANE_B := op_vs_tran load_step startup enable op modes
+
+crossings: build
+	$(PYTHON) scripts/xhigh_repair.py corners --limits $(CROSSINGS) $(CORNER_CELLS)
+	mkdir -p build/crossings
+	for lane in "$(CROSSING_LANE_A)" "$(CROSSING_LANE_B)"; do \
+		( for bench in $$lane; do for corner in $(CROSSING_CORNERS); do \
+			signoff sim $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+			echo "$$bench $$corner: exit $$?"; \
+		done; done ) & \
+	done; wait
+	grep -h "^row " build/crossings/*.log | sort > build/crossings/rows.txt
 
 # what CI runs
 check: test signoff
