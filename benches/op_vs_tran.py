@@ -47,7 +47,7 @@ def difference_mv(vout_op, vout_tran, vout_earlier):
 
 
 def operating_point(corner, code, temp_c, vdd, load):
-    lines = [f"alter iload dc = {load}", "op", "echo \"vout_op = $&v(vout)\""]
+    lines = ["set numdgt=9", f"alter iload dc = {load}", "op", "let vout_op = v(vout)", "print vout_op"]
     text = vdcsim.deck(corner, f"VOUT by op at {temp_c:g} C, {vdd:g} V", corner.netlist_at(temp_c), temp_c,
                        vdcsim.macro(f"{vdd}", code), "\n".join(lines))
     return vdcsim.run(corner, "worst_op", text, ["vout_op"])["vout_op"][-1]
@@ -60,8 +60,9 @@ def transient(corner, code, temp_c, vdd, load):
         f"tran 50n {STOP_US:g}u 0 100n uic",
         f"meas tran vout_tran avg v(vout) from={FINAL_US[0]:g}u to={FINAL_US[1]:g}u",
         f"meas tran vout_earlier avg v(vout) from={EARLIER_US[0]:g}u to={EARLIER_US[1]:g}u",
-        "echo \"vout_tran = $&vout_tran\"",
-        "echo \"vout_earlier = $&vout_earlier\"",
+        "set numdgt=9",
+        "print vout_tran",
+        "print vout_earlier",
     ]
     text = vdcsim.deck(corner, f"VOUT from rest at {temp_c:g} C, {vdd:g} V", corner.netlist_at(temp_c), temp_c,
                        vdcsim.macro(supply, code, iload=f"{load}"), "\n".join(lines))
@@ -82,8 +83,8 @@ def main():
         return 1
     print(f"# worst point: {temp_c:g} C, {vdd:g} V, {load * 1e3:g} mA, code {code}, sweep {vout_sweep:.5f} V")
     print(f"vout_worst = {vout_sweep:.5f}")
-    print(f"vout_op = {vout_op:.5f}")
-    print(f"vout_tran = {vout_tran:.5f}")
+    print(f"vout_op = {vout_op:.7f}")
+    print(f"vout_tran = {vout_tran:.7f}")
     print(f"diff_mv = {diff:.4f}")
     return 0
 
