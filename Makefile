@@ -36,7 +36,7 @@ signoff: build
 	signoff run signoff/vdc.toml
 
 # range crossings, outside CI: each block's shortest bench once at each crossing corner
-# Two lanes of benches run side by side. A bench never runs twice at once, since each run empties its own folder.
+# Two lanes run side by side, one ngspice each, and every run has its own folder.
 CROSSINGS := benches/crossings/crossings.toml
 CROSSING_CORNERS := ff_3v0_hot ss_5v5_cold ss_3v0_hot ss_rclow_cold ff_rchigh_hot
 CROSSING_LANE_A := function drift line loop atest atest_loop
@@ -47,7 +47,8 @@ crossings: build
 	mkdir -p build/crossings
 	for lane in "$(CROSSING_LANE_A)" "$(CROSSING_LANE_B)"; do \
 		( for bench in $$lane; do for corner in $(CROSSING_CORNERS); do \
-			signoff sim $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+			signoff sim $(CROSSINGS) $$bench --corner $$corner -j 1 --out build/crossings/$$bench.$$corner \
+				> build/crossings/$$bench.$$corner.log 2>&1; \
 			echo "$$bench $$corner: exit $$?"; \
 		done; done ) & \
 	done; wait
