@@ -2,7 +2,7 @@
 
 The input buffers turn EN and the four static TRIM pins into true and complement signals at VDDH level, using two thick-oxide inverters on each pin. EN's inverters are twice as wide (2/0.5 NMOS, 4/0.5 PMOS) because ENH and ENHB reach every block. ENL, the enable of the controller's clear, comes from one g5v0d10v5 inverter powered from VDDL and driven by ENHB. Its gate takes the full 0 to VDDH swing, which thick oxide allows, and its output swings 0 to VDDL. ENL is also low while VOUT is still rising, so the controller stays cleared during start-up.
 
-EN has a weak pull-down, so an open pin turns the converter off. It is a stack of six 0.42/20 um NMOS with their gates on VDDH. A pin driven high sinks 0.4 to 4.1 uA into it, depending on corner and supply (table below). An open pin sits a few nV above VSS, and with 100 nA of pad leakage from VDDH it still stays below 0.25 V. Note that a pin tied to VDDH draws this current from VDDH, which the `iq` bench counts.
+EN has a weak pull-down, so an open pin turns the converter off. It is a stack of six 0.42/20 um NMOS with their gates on VDDH. A pin driven high sinks 0.4 to 4.1 uA into it, depending on corner and supply (table below). An open pin sits a few nV above VSS, and with 100 nA of pad leakage from VDDH it still stays below 0.25 V. Note that a pin tied to VDDH draws this current from VDDH, which the `iq` bench counts. `signoff sim signoff/vdc.toml iq --corner tt` on commit 7f67fff gave 52.70 uA against 50.57 uA before the pull-down (schematic, limit 60 uA).
 
 The TRIM pins get no pull-down. They are static and tied to VSS or VDDH on the chip, so they never float in use, and a pull-down would draw its current from VDDH on every pin tied high (up to four times the EN figure). During the trim search they are driven by the tester.
 

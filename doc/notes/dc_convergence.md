@@ -1,0 +1,33 @@
+# DC convergence of the macro
+
+Every DC sweep of the whole macro needs dynamic gmin stepping at each point after the first, because direct Newton iteration does not converge from the previous point. gmin stepping then finds the point, usually in the intended state. At some points it has landed in another state (see the false operating points note), so any figure read from an operating point could belong to a state that a powered-up chip never reaches. This note records what we know about the failure and the row that guards the operating-point figures against it.
+
+## What stops Newton
+
+All runs below are on the schematic at tt, 27 C, with the sign-off netlist of commit e815161 copied into a scratch folder and run by hand with `set ngbehavior=hsa`. A run counts the "Starting dynamic gmin stepping" notes of an 11-point or 5-point sweep.
+
+| Case | Points that needed gmin stepping |
+|---|---|
+| line sweep 3.0 to 3.5 V at 1 mA, as the `line` bench | 11 of 11 |
+| the same with itl2 = 1000 | 11 of 11 |
+| the same, 5 points, with abstol 1e-9, vntol 1e-4 or reltol 1e-2 | 5 of 5 in each |
+| the same, 5 points, 1 GOhm from every node to VSS | 5 of 5 |
+| the same without the HSPICE-compatible mode | 3 of 11 |
+| sweep of a dummy source on its own resistor, circuit unchanged between points | 5 of 5 (3 of 5 without the compatible mode) |
+| the dummy sweep on vdc_core and vdc_refdiv alone | 5 of 5 |
+| the dummy sweep on vdc_ea and vdc_out alone, ideal VREFD, bias and trim levels | 5 of 5 |
+| the dummy sweep on one g5v0d10v5 NMOS diode | 0 of 5 |
+| the dummy sweep on two res_high_po units and a MIM capacitor | 0 of 5 |
+| an `op` at 3.05 V with every node set by .nodeset to the 3.0 V solution, gmin and source stepping off | converged |
+
+The dummy sweep is the telling case. Nothing in the circuit changes between its points, yet Newton started from the solution of the previous point does not converge, while Newton from the same values given as node sets (which first solves with the nodes held) does. Neither iteration limits nor tolerances change it, so it is not a slow approach to the solution. The core and the loop each fail on their own, and the simplest circuits of the same devices do not. We have not found the single element, and the evidence points to a property shared by both blocks (a device state that the DC sweep carries from point to point and that the node sets reset) rather than to one device of vdc_ea or vdc_out. The row stays listed.
+
+## Row op_vs_tran
+
+The command bench benches/op_vs_tran.py runs the tester's trim search and the trimmed sweep of `vout_trim` at the corner, takes the point with the least margin to the 1.62 to 1.98 V window, and computes VOUT there twice: by `op`, and as the mean of the last 20 us of a 300 us transient from rest (every node at 0 V, `uic`, 10 us supply ramp, EN tied to VDDH). It fails where the transient still moves by more than 0.2 mV between 250 and 300 us. The row allows 2 mV between the two, at every corner, so a figure read from an operating point is shown to be the state that the chip powers up into.
+
+| Corner | Worst point | VOUT by op | VOUT from rest | Difference |
+|---|---|---|---|---|
+| tt | 125 C, 5.5 V, no load, code 10 | 1.85024 V | 1.85024 V | 0.004 mV |
+
+The tt figures are from `signoff sim signoff/vdc.toml op_vs_tran --corner tt` on commit 9b68293 (schematic).
