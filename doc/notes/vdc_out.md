@@ -24,3 +24,10 @@ The sink current is known on each part only by measuring it. The tester procedur
 | Where | Sink current | Run |
 |---|---|---|
 | tt, slow, fast | 0.912 to 1.119 mA | `function` in the sign-off run of commit 7ee11d4 (schematic) |
+| ff, 3.0 V, 125 C, low passives | 1.096 mA | `make crossings` on commit 5a9c87d (schematic) |
+| ss, 5.5 V, -40 C, high passives | 0.922 mA | the same |
+| ss, 3.0 V, 125 C, high passives | 0.820 mA | the same |
+| ss, 3.0 V, -40 C, low passives | 1.198 mA | the same |
+| ff, 5.5 V, 125 C, high passives | 0.844 mA | the same |
+
+So the tester can rely on 0.82 to 1.20 mA (1.0 mA within -18 % and +20 %) from any part at any supply and temperature of the specification. The crossing figures are recorded in the crossings notes.
