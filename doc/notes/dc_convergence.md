@@ -20,7 +20,24 @@ All runs below are on the schematic at tt, 27 C, with the sign-off netlist of co
 | the dummy sweep on two res_high_po units and a MIM capacitor | 0 of 5 |
 | an `op` at 3.05 V with every node set by .nodeset to the 3.0 V solution, gmin and source stepping off | converged |
 
-The dummy sweep is the telling case. Nothing in the circuit changes between its points, yet Newton started from the solution of the previous point does not converge, while Newton from the same values given as node sets (which first solves with the nodes held) does. Neither iteration limits nor tolerances change it, so it is not a slow approach to the solution. The core and the loop each fail on their own, and the simplest circuits of the same devices do not. We have not found the single element, and the evidence points to a property shared by both blocks (a device state that the DC sweep carries from point to point and that the node sets reset) rather than to one device of vdc_ea or vdc_out. The row stays listed.
+The dummy sweep is the telling case. Nothing in the circuit changes between its points, yet Newton started from the solution of the previous point does not converge, while Newton from the same values given as node sets (which first solves with the nodes held) does. Neither iteration limits nor tolerances change it, so it is not a slow approach to the solution.
+
+We then cut the blocks down with the same dummy sweep:
+
+| Case | Points that needed gmin stepping |
+|---|---|
+| vdc_core alone, with its res_xhigh_po replaced by a res_high_po of similar value | 0 of 5 |
+| the whole macro with that change | 5 of 5 |
+| vdc_out alone, PG from a source | 0 of 5 |
+| vdc_ea alone, VOUT and VFB from sources | 5 of 5 |
+| vdc_ea with only its bias, input pair, folded cascode and NMOS cascode mirror, amp held by a source | 5 of 5 |
+| the same without Xnc_fb (Xnm_fb straight to mirror) | 0 of 5 after the first point |
+| four transistors: a PMOS source (8/4, VSG 1.0 V) and PMOS cascode (16/1) into a cascoded NMOS diode (16/4 over 4/4) | 5 of 5 |
+| the same four with any one of them replaced (an ideal current of the same 73 nA, or a short) | 0 of 5 |
+| the same four without the HSPICE-compatible mode | 0 of 5 |
+| the same four with the source at VSG 1.1 V, W 4 um or VDDH 5.0 V | 0 of 5 |
+
+So there is not one element of vdc_ea or vdc_out that stops Newton. The smallest case is a folded-cascode branch of four g5v0d10v5 devices, at some bias points and only in the HSPICE-compatible mode that sign-off runs use. The folded cascode of vdc_ea (Xtop_fb, Xpc_fb, Xnc_fb, Xnm_fb and the ref side) and the cascoded mirrors of vdc_core are this structure, and the core's res_xhigh_po body is a second cause in the core. The four-transistor deck is kept as benches/block/newton_fold.sp, which must be run from a folder whose .spiceinit holds `set ngbehavior=hsa` (5 of 5 points fall back to gmin stepping, 1 of 5 without that line). Since the fault follows the simulator mode and the bias rather than a device we can resize, the sweeps keep gmin stepping and the row below checks the figures that rest on it.
 
 ## Row op_vs_tran
 
@@ -29,5 +46,7 @@ The command bench benches/op_vs_tran.py runs the tester's trim search and the tr
 | Corner | Worst point | VOUT by op | VOUT from rest | Difference |
 |---|---|---|---|---|
 | tt | 125 C, 5.5 V, no load, code 10 | 1.85024 V | 1.85024 V | 0.004 mV |
+| slow | -40 C, 5.5 V, no load, code 9 | 1.8292856 V | 1.8292880 V | 0.0024 mV |
+| fast | 125 C, 5.5 V, no load, code 10 | 1.8536003 V | 1.8536000 V | 0.0003 mV |
 
-The tt figures are from `signoff sim signoff/vdc.toml op_vs_tran --corner tt` on commit 9b68293 (schematic).
+The figures are from `signoff sim signoff/vdc.toml op_vs_tran --corner CORNER` (schematic), at tt on commit 9b68293 and at slow and fast on commit 98556f4, where the bench prints VOUT with seven decimals. The five crossings gave 0.0003 to 0.0024 mV (see the crossings notes).
