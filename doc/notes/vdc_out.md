@@ -15,7 +15,7 @@ We looked at the other ways of making the current:
 | a mirror of the core current | more than 2 | the core current is PTAT over res_xhigh_po, whose sheet spreads by 15 % and whose resistance falls by 40 % from -40 to 125 C |
 | res_high_po in series with about 20 % of res_xhigh_po, so that the temperature coefficients cancel | about 1.37 | the sheet spread of both poly layers stays, and res_xhigh_po brings the repair of each per-corner netlist and its false kV operating points into vdc_out |
 
-Every current that the chip can make on its own is a voltage over one of the PDK's resistors or a MOS current, and the PDK's resistor corners move every poly layer the same way. A reference voltage does not follow the sheet, so each choice keeps at least the 1.34 of the sheet itself, which leaves 1 % of the window for VOUT, the switch and temperature. We kept the plain sink, centred on the geometric mean of the crossing extremes (0.99 mA at tt), and give the tester the measured current instead of a nominal one.
+Every current that the chip can make on its own is a voltage over one of the PDK's resistors or a MOS current, and the PDK's resistor corners move every poly layer the same way. A reference voltage does not follow the sheet, so each choice keeps at least the 1.34 of the sheet itself, which leaves 1 % of the window for VOUT, the switch and temperature. We kept the plain sink, centred on the geometric mean of the crossing extremes (0.996 mA at tt), and give the tester the measured current instead of a nominal one.
 
 ## Current for the tester
 
@@ -24,6 +24,7 @@ The sink current is known on each part only by measuring it. The tester procedur
 | Where | Sink current | Run |
 |---|---|---|
 | tt, slow, fast | 0.912 to 1.119 mA | `function` in the sign-off run of commit 7ee11d4 (schematic) |
+| tt | 0.9956 mA | `signoff sim signoff/vdc.toml function --corner tt` on commit 98556f4 (schematic) |
 | ff, 3.0 V, 125 C, low passives | 1.096 mA | `make crossings` on commit 5a9c87d (schematic) |
 | ss, 5.5 V, -40 C, high passives | 0.922 mA | the same |
 | ss, 3.0 V, 125 C, high passives | 0.820 mA | the same |
