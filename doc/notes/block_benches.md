@@ -18,3 +18,7 @@ In a `let` line, `>` and `<` are taken as output redirection. An early version o
 ## Mismatch seeds
 
 `set rndseed=N` in the run folder's .spiceinit did not make the draws of the tt_mm header repeat. The draws made while the deck is parsed follow `.option seed=N` in the deck instead, which gives the same values on every run (checked on a one-resistor deck with agauss, twice with seed 7 and once with seed 8). The mismatch figures in vdc_testbuf.md that predate this were taken as 20 random draws and are not repeatable. signoff's own sample runs set the seed for each sample.
+
+## Benches that need the compatible mode
+
+newton_fold.sp shows a DC sweep failure that appears only in the HSPICE-compatible mode of the sign-off runs. Run it from a scratch folder whose .spiceinit holds `set ngbehavior=hsa`, with the include path adjusted, and count the "Starting dynamic gmin stepping" notes in the log (`ngspice -b -o run.log newton_fold.sp`). The DC convergence note has the figures.
