@@ -2,7 +2,7 @@
 
 The input buffers turn EN and the four static TRIM pins into true and complement signals at VDDH level, using two thick-oxide inverters on each pin. EN's inverters are twice as wide (2/0.5 NMOS, 4/0.5 PMOS) because ENH and ENHB reach every block. ENL, the enable of the controller's clear, comes from one g5v0d10v5 inverter powered from VDDL and driven by ENHB. Its gate takes the full 0 to VDDH swing, which thick oxide allows, and its output swings 0 to VDDL. ENL is also low while VOUT is still rising, so the controller stays cleared during start-up.
 
-EN has a weak pull-down, so an open pin turns the converter off. It is a stack of six 0.42/20 um NMOS with their gates on VDDH. A pin driven high sinks 0.4 to 4.1 uA into it, depending on corner and supply (table below). An open pin sits a few nV above VSS, and with 100 nA of pad leakage from VDDH it still stays below 0.25 V. Note that a pin tied to VDDH draws this current from VDDH, which the `iq` bench counts. `signoff sim signoff/vdc.toml iq --corner tt` on commit 7f67fff gave 52.70 uA against 50.57 uA before the pull-down (schematic, limit 60 uA).
+EN has a weak pull-down, so an open pin turns the converter off. It is a stack of six 0.42/20 um NMOS with their gates on VDDH. A pin driven high sinks 0.4 to 4.1 uA into it, depending on corner and supply (table below), so a driver with 1 kOhm of source resistance loses less than 5 mV. An open pin sits a few nV above VSS, and with 100 nA of pad leakage from VDDH it still stays below 0.25 V. Note that a pin tied to VDDH draws this current from VDDH, which the `iq` bench counts. `signoff sim signoff/vdc.toml iq --corner tt` on commit 7f67fff gave 52.70 uA against 50.57 uA before the pull-down (schematic, limit 60 uA).
 
 The TRIM pins get no pull-down. They are static and tied to VSS or VDDH on the chip, so they never float in use, and a pull-down would draw its current from VDDH on every pin tied high (up to four times the EN figure). During the trim search they are driven by the tester.
 
@@ -18,7 +18,7 @@ A pin between VIL and VIH draws crowbar current through the first inverter, up t
 
 ## Results
 
-Block bench benches/block/inbuf_trip.sp sweeps EN and TRIM0 through 1 kOhm at VDDH 3.0 and 5.5 V and reads where ENH and T0 cross 10 %, 50 % and 90 % of VDDH. It then drives EN high and reads the pull-down current, and leaves EN open, without and with 100 nA of leakage from VDDH. It counts a failure where an edge falls outside 0.3 to 0.7 VDDH or an open pin does not read low. The figures are from that bench on the schematic (run from a scratch folder with the corner's model header and .temp changed, on the commit that added the pull-down), with no failures at any of the five settings.
+Block bench benches/block/inbuf_trip.sp sweeps EN and TRIM0 through 1 kOhm at VDDH 3.0 and 5.5 V and reads where ENH and T0 cross 10 %, 50 % and 90 % of VDDH. It then drives EN high and reads the pull-down current, and leaves EN open, without and with 100 nA of leakage from VDDH. It counts a failure where an edge falls outside 0.3 to 0.7 VDDH or an open pin does not read low. The figures are from that bench on the schematic (run from a scratch folder with the corner's model header and .temp changed, on commit 7f67fff), with no failures at any of the five settings.
 
 | Corner | EN trip at 3.0 V | EN trip at 5.5 V | 10 to 90 % edges, 5.5 V | Pull-down current, 3.0 / 5.5 V | Peak crowbar at 5.5 V |
 |---|---|---|---|---|---|
