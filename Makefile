@@ -8,7 +8,7 @@ CORNER_NETLISTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CORNER_CELLS),bu
 CORE_NETLISTS := $(foreach corner,$(CORNERS),build/$(corner)/vdc_core.sp)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout png models function test signoff check clean
+.PHONY: all build layout png models function test signoff check clean crossings
 
 all: build
 
@@ -56,6 +56,25 @@ test: build
 signoff: build
 	signoff run signoff/vdc_core.toml
 	signoff run signoff/vdc.toml
+
+# range crossings, outside CI: each block's shortest bench once at each crossing corner
+# Two lanes run side by side, one ngspice each, and every run has its own folder.
+CROSSINGS := benches/crossings/crossings.toml
+CROSSING_CORNERS := ff_3v0_hot ss_5v5_cold ss_3v0_hot ss_rclow_cold ff_rchigh_hot
+CROSSING_LANE_A := function drift line loop atest atest_loop
+CROSSING_LANE_B := op_vs_tran load_step startup enable op modes
+
+crossings: build
+	$(PYTHON) scripts/xhigh_repair.py corners --limits $(CROSSINGS) $(CORNER_CELLS)
+	mkdir -p build/crossings
+	for lane in "$(CROSSING_LANE_A)" "$(CROSSING_LANE_B)"; do \
+		( for bench in $$lane; do for corner in $(CROSSING_CORNERS); do \
+			signoff sim $(CROSSINGS) $$bench --corner $$corner -j 1 --out build/crossings/$$bench.$$corner \
+				> build/crossings/$$bench.$$corner.log 2>&1; \
+			echo "$$bench $$corner: exit $$?"; \
+		done; done ) & \
+	done; wait
+	grep -h "^row " build/crossings/*.log | sort > build/crossings/rows.txt
 
 # what CI runs
 check: test signoff
