@@ -66,6 +66,7 @@ CROSSING_LANE_B := op_vs_tran load_step startup enable op modes
 
 crossings: build
 	$(PYTHON) scripts/xhigh_repair.py corners --limits $(CROSSINGS) $(CORNER_CELLS)
+	$(PYTHON) scripts/xhigh_repair.py corners --limits $(CROSSINGS) --source-dir build/extracted --extension .spice vdc_core
 	mkdir -p build/crossings
 	for lane in "$(CROSSING_LANE_A)" "$(CROSSING_LANE_B)"; do \
 		( for bench in $$lane; do for corner in $(CROSSING_CORNERS); do \
