@@ -2,7 +2,7 @@
 
 ISSEL-VDC is a hard-macro voltage-down converter for SKY130. It takes a 3.0 to 5.5 V pad supply and makes the 1.8 V rail (1.62 to 1.98 V) of an SRAM, for 0 to 5 mA with 200 pF of outside decoupling. The reference has no bandgap and no bipolar device: a cascoded beta-multiplier sets a current that rises with temperature, and that current through a long NMOS stacked on a wide one gives VREF = 2VT plus an overdrive. A production tester reaches the macro through a serial test mode that can switch on a 1 mA sink and bring VREF or the feedback voltage out on ATEST.
 
-Every block is a hand-written SPICE subcircuit on the PDK's g5v0d10v5 devices and passives (ip/), and the test-mode controller is SystemVerilog synthesised to sky130_fd_sc_hd cells (rtl/). Nothing is drawn yet, so every figure below is tagged schematic.
+Every block is a hand-written SPICE subcircuit on the PDK's g5v0d10v5 devices and passives (ip/), and the test-mode controller is SystemVerilog synthesised to sky130_fd_sc_hd cells (rtl/). The reference core (vdc_core) is drawn in Magic by layout/vdc_core.tcl and passes DRC and LVS, and the whole-macro benches simulate its extracted netlist. The other blocks are simulated from their schematics, so the figures below are tagged extracted for the core and schematic for the rest.
 
 ```
 EN, TRIM[3:0] --> vdc_inbuf --+-- enables ------------------------------+
@@ -62,8 +62,8 @@ The rows with no figure wait for parts that are not built yet (the real-number m
 |---|---|---|---|
 | VDDH | supply | 3.0 to 5.5 V | pad supply of every analog block |
 | VSS | ground | 0 V | ground and substrate |
-| EN | input | VDDH logic | high enables the converter, low turns it off and clears the controller |
-| TRIM0 to TRIM3 | input | VDDH logic, static | feedback tap, found by the trim search and then tied |
+| EN | input | VDDH logic, VIL 0.3 VDDH, VIH 0.7 VDDH | high enables the converter, low turns it off and clears the controller. A weak pull-down (0.4 to 4.1 uA when driven high) turns an open pin off. |
+| TRIM0 to TRIM3 | input | VDDH logic, static, VIL 0.3 VDDH, VIH 0.7 VDDH | feedback tap, found by the trim search and then tied to VSS or VDDH, with no pull-down |
 | TEST_EN | input | 1.8 V logic | high allows test mode, low clears the controller |
 | TCK, TDI | input | 1.8 V logic | shift clock (rising edge, 10 MHz at most) and serial data |
 | VOUT | output | 1.8 V | SRAM rail, 0 to 5 mA |
