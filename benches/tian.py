@@ -118,6 +118,13 @@ def margins(freqs, loop):
     return ugf, phase_margin, gain_margin
 
 
+def dc_gain_db(loop):
+    """Loop gain at the lowest frequency swept, in dB, taken as the DC gain."""
+    if loop[0].real <= 0:
+        raise LoopError("the loop gain at the lowest frequency is not positive (no negative feedback)")
+    return 20 * math.log10(abs(loop[0]))
+
+
 def probe(folder, name):
     freqs, voltages = read_wrdata(Path(folder) / f"loop_{name}_v.txt")
     freqs_i, currents = read_wrdata(Path(folder) / f"loop_{name}_i.txt")
@@ -128,7 +135,8 @@ def probe(folder, name):
     for key, table in ((drive, voltages), (receive, voltages), (current, currents)):
         if key not in table:
             raise LoopError(f"probe {name}: no column {key}")
-    return margins(freqs, return_ratio(voltages[drive], voltages[receive], currents[current]))
+    loop = return_ratio(voltages[drive], voltages[receive], currents[current])
+    return margins(freqs, loop) + (dc_gain_db(loop),)
 
 
 def main(argv=None):
@@ -140,12 +148,17 @@ def main(argv=None):
     except LoopError as error:
         print(f"tian: {error}", file=sys.stderr)
         return 1
-    for name, (ugf, pm, gm) in results.items():
+    for name, (ugf, pm, gm, dc) in results.items():
         print(f"pm_{name}_deg = {pm:.3f}")
         print(f"ugf_{name}_khz = {ugf / 1e3:.4g}")
         if gm is not None:
             print(f"gm_{name}_db = {gm:.3f}")
+        print(f"dc_gain_{name}_db = {dc:.2f}")
     print(f"pm_deg = {min(result[1] for result in results.values()):.3f}")
+    # the static error of VOUT from the loop gain alone is 1/(1 + T0)
+    dc = min(result[3] for result in results.values())
+    print(f"dc_gain_db = {dc:.2f}")
+    print(f"gain_error_pct = {100 / (1 + 10 ** (dc / 20)):.4g}")
     return 0
 
 

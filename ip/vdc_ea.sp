@@ -29,8 +29,8 @@ Xtail_ref2 src_ref IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=
 Xtail_ref3 src_ref IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin_fb0 fold_fb VFB src_fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xin_fb1 fold_fb VFB src_fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xin_ref0 fold_ref VREFD src_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xin_ref1 fold_ref VREFD src_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xin_ref0 fold_ref refh src_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xin_ref1 fold_ref refh src_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * degeneration sets gm near 3 uS whatever the bias
 Xdegen src_fb src_ref VSS sky130_fd_pr__res_high_po_0p35 l=390
 
@@ -45,7 +45,15 @@ Xpc_fb mirror casc_p fold_fb VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 
 Xpc_ref amp casc_p fold_ref VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * long cascodes hold the output resistance at amp at 125 C, which sets the line change
 Xnc_fb mirror casc_n mid_fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xnc_ref amp casc_n mid_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xnc_ref amp_lo casc_n mid_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* A second cascode splits the 4 V that amp sits above ground at high VDDH. With Xnc_ref alone across it,
+* impact ionisation in Xnc_ref drew 46 nA from amp at fast and 5.5 V, which put VFB 20 mV above the
+* reference. It runs in triode at 3.0 V, where amp is low.
+Xnc2 amp casc2 amp_lo VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xcasc2_p casc2 bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcasc2_d0 casc2 casc2 casc2_a VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcasc2_d1 casc2_a casc2_a casc2_b VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcasc2_d2 casc2_b casc2_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnm_fb mid_fb mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xnm_ref mid_ref mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -75,11 +83,12 @@ Xfb_out0 PG follow_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=
 Xfb_out1 PG follow_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * overvoltage boost
-* the 4:1 ratio against an equal dead-zone current puts the threshold near 5 % of VREFD
-Xov_ref0 ov_y VREFD ov_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xov_ref1 ov_y VREFD ov_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xov_ref2 ov_y VREFD ov_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xov_ref3 ov_y VREFD ov_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The 4:1 ratio against an equal dead-zone current puts the threshold near 5 % of the reference, about
+* 50 mV at 27 C against a 3-sigma offset of about 10 mV.
+Xov_ref0 ov_y refh ov_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xov_ref1 ov_y refh ov_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xov_ref2 ov_y refh ov_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xov_ref3 ov_y refh ov_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * narrow sink keeps its VGS above ov_x, so that ov_ref stays saturated
 Xov_sink ov_x ov_y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xov_bias ov_y bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -114,10 +123,12 @@ Xshunt_dio shunt_g shunt_g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.2
 Xshunt VOUT shunt_g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=36.25 pd=202.3 ps=252.9
 
 * undervoltage boost
-* a plain pair follows VFB without a slow internal node, and its 2:1 split against a half-tail dead zone trips about 25 mV below VREFD
+* A plain pair follows VFB without a slow internal node. Its 7/16-tail dead zone trips at a 1.56:1 split,
+* about 16 mV below the reference at 27 C, against a 3-sigma offset of about 11 mV (pair at 8.2 mV um,
+* dead-zone source against the tail mirror).
 Xuv_fb0 VDDH VFB uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xuv_fb1 VDDH VFB uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xuv_det uv_z VREFD uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xuv_det uv_z refh uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xuv_tail0 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xuv_tail1 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xuv_tail2 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -134,17 +145,19 @@ Xuv_tail12 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.1
 Xuv_tail13 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xuv_tail14 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xuv_tail15 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xuv_dz uv_z bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xuv_dz uv_z bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * uv_z clamp
-* the dead-zone surplus leaves through Xuv_cl, which holds uv_z only a few UT short of turning Xuv_dio on
-Xuv_ra uv_ra uv_ra VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xuv_rb uv_rb uv_rb uv_ra VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The dead-zone surplus leaves through Xuv_cl, which holds uv_z a few UT short of turning Xuv_dio on.
+* The clamp sets the idle current of Xuv_pm to about 40 % of the Xuv_drain current at 27 C, and the
+* 3-sigma VSG error of Xuv_ra, Xuv_rb and Xuv_pm (about 20 mV at 12 mV um) moves it by less than 2x.
+Xuv_ra uv_ra uv_ra VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xuv_rb uv_rb uv_rb uv_ra VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xuv_rn uv_rb IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xuv_cl VSS uv_rb uv_z VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* short mirror devices keep uv_z and uv_m light, since their swing sets the delay
-Xuv_dio uv_z uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xuv_pm0 uv_m uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xuv_pm1 uv_m uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um mirror devices, because at 0.5 um DIBL raised their idle current nine times from 3.0 to 5.5 V
+Xuv_dio uv_z uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_pm0 uv_m uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_pm1 uv_m uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * uv_m is drained at once when the trip ends, so that the boost leaves no tail on amp
 Xuv_drain0 uv_m IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xuv_drain1 uv_m IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -158,9 +171,14 @@ Xuv_out5 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 Xuv_out6 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xuv_out7 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VREFD filter
-* holds VREFD against kickback from the boost detectors, whose gates it drives through megohms
-Xvrefd_c VREFD VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* reference hold
+* The filter capacitor holds the reference against kickback from the boost detectors, whose gates it
+* drives through megohms. Its switch is open from EN low until the bias is ready again, because the core
+* pulls VREF to 0 V on disable and the divider's clamp then drags VREFD down within 50 ns. A short EN low
+* pulse would otherwise restart the loop on a low reference and discharge VOUT through the shunt.
+Xref_n VREFD bias_ok refh VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref_p VREFD ok_b refh VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xvrefd_c refh VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * bias-ready hold
 * amp and PG are held at VDDH until a bias copy has charged bias_ok, because an unbiased OTA leaves amp riding on VOUT through Cc and VOUT then follows the supply ramp
@@ -168,6 +186,15 @@ Xok_up bias_ok bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=
 Xok_c bias_ok VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xhold_amp amp bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xhold_pg PG bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* long PMOS keeps the crossing current small while bias_ok ramps
+Xokb_n ok_b bias_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xokb_p ok_b bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The overload paths are held off as well. When EN falls, VFB and the held reference stay up while the
+* bias collapses, which fired the shunt, and on restart the core's start-up kick floods the detector tails
+* and tripped the undervoltage boost against the amp hold.
+Xhold_ovz ov_z bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhold_sh shunt_g ok_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhold_uv uv_m ok_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * disable
 * amp is held at VDDH as well as PG, because a low amp lets the follower pull PG down when EN rises
@@ -176,12 +203,12 @@ Xoff_bias_p bias_p ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 
 Xoff_follow follow_p ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoff_amp amp ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xoff_pg PG ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xoff_ov ov_y ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xoff_uv uv_m ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoff_ok bias_ok ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire load
 cw_amp amp VSS 30f
+cw_amp_lo amp_lo VSS 5f
+cw_casc2 casc2 VSS 3f
 cw_pg PG VSS 100f
 cw_fold_fb fold_fb VSS 5f
 cw_fold_ref fold_ref VSS 5f
@@ -202,5 +229,7 @@ cw_shunt_g shunt_g VSS 20f
 cw_bias_ok bias_ok VSS 5f
 cw_vfb VFB VSS 10f
 cw_vrefd VREFD VSS 10f
+cw_refh refh VSS 5f
+cw_ok_b ok_b VSS 3f
 
 .ends vdc_ea

@@ -43,7 +43,7 @@ def write_probe(folder, name, loop, current_ratio=300.0, points=20, decades=(1, 
 
 def test_two_pole_margin(tmp_path):
     write_probe(tmp_path, "vfb", two_pole(1000, 100, 1e5))
-    ugf, pm, gm = tian.probe(tmp_path, "vfb")
+    ugf, pm, gm, _ = tian.probe(tmp_path, "vfb")
     f_exact, pm_exact = exact_margin(1000, 100, 1e5)
     assert pm == pytest.approx(pm_exact, abs=0.3)
     assert ugf == pytest.approx(f_exact, rel=0.01)
@@ -53,7 +53,7 @@ def test_two_pole_margin(tmp_path):
 def test_three_pole_gain_margin(tmp_path):
     loop = lambda f: two_pole(1000, 100, 1e5)(f) / (1 + 1j * f / 1e6)
     write_probe(tmp_path, "pg", loop)
-    _, pm, gm = tian.probe(tmp_path, "pg")
+    _, pm, gm, _ = tian.probe(tmp_path, "pg")
     # phase reaches -180 deg where atan(f/1e5) + atan(f/1e6) = 90 deg, at sqrt(1e11) Hz
     f180 = math.sqrt(1e5 * 1e6)
     expected = -20 * math.log10(abs(loop(f180)))
@@ -124,19 +124,20 @@ wrdata loop_vfb_i.txt i(vvfbprobe)
 .end
 """)
     subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
-    ugf, pm, _ = tian.probe(tmp_path, "vfb")
+    ugf, pm, _, dc = tian.probe(tmp_path, "vfb")
     # one pole at 1/(2 pi (Ro||Ri)(Co+Ci)) and gain g (Ro||Ri) = 90.9
     r_parallel = 1 / (1 / 100e3 + 1 / 1e6)
     pole = 1 / (2 * math.pi * r_parallel * 1.1e-9)
     assert ugf == pytest.approx(pole * math.sqrt(90.909 ** 2 - 1), rel=0.01)
     assert pm == pytest.approx(90, abs=1)
+    assert dc == pytest.approx(20 * math.log10(90.909), abs=0.05)
 
 
 def test_rising_phase_is_read_by_distance_from_minus_one(tmp_path):
     # a zero pair lifts the phase past +180 degrees before the crossing
     loop = lambda f: 1000 * (1 + 1j * f / 1e3) ** 2 / ((1 + 1j * f / 100) * (1 - 1j * f / 2e3) * (1 + 1j * f / 1e6) ** 2)
     write_probe(tmp_path, "pg", loop)
-    ugf, pm, _ = tian.probe(tmp_path, "pg")
+    ugf, pm, _, _ = tian.probe(tmp_path, "pg")
     phase = math.degrees(math.atan2(loop(ugf).imag, loop(ugf).real))
     assert pm == pytest.approx(180 - abs(phase), abs=0.5)
     assert 0 <= pm <= 180
@@ -146,3 +147,24 @@ def test_loop_still_above_one_at_the_top_fails(tmp_path):
     write_probe(tmp_path, "vfb", two_pole(1e9, 100, 1e5), decades=(1, 6))
     with pytest.raises(tian.LoopError):
         tian.probe(tmp_path, "vfb")
+
+
+def test_dc_gain_and_error(tmp_path):
+    # read at the lowest frequency written, 10 Hz, a decade below the first pole
+    for gain in (1000, 50):
+        loop = two_pole(gain, 100, 1e5)
+        write_probe(tmp_path, "vfb", loop)
+        assert tian.probe(tmp_path, "vfb")[3] == pytest.approx(20 * math.log10(abs(loop(10))), abs=0.01)
+
+
+def test_lower_dc_gain_in_both_orders(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_probe(tmp_path, "vfb", two_pole(1000, 1e4, 1e6))
+    write_probe(tmp_path, "pg", two_pole(199, 1e4, 1e6))
+    for order in (["vfb", "pg"], ["pg", "vfb"]):
+        capsys.readouterr()
+        assert tian.main(order) == 0
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(lines["dc_gain_db"]) == pytest.approx(20 * math.log10(199), abs=0.02)
+        # 1/(1 + 199) is 0.5 %
+        assert float(lines["gain_error_pct"]) == pytest.approx(0.5, rel=1e-3)

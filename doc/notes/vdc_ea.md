@@ -23,14 +23,26 @@ Three paths act only outside a dead zone, so the small-signal loop does not see 
 
 The overvoltage path compares VFB with VREFD against a dead zone near 5 % and, when it trips, lifts amp and PG and turns on the VOUT shunt. It is unchanged from the first cut.
 
-The undervoltage path is a plain pair with two VFB devices and one VREFD device on an 8 uA tail. The VREFD side is compared with a 4 uA dead-zone source, so the path trips when VFB falls about 25 mV below VREFD. Above the trip the excess is mirrored by 4 and then by 8 onto amp, so amp can be pulled down with up to about 120 uA. Two details make it fast enough for a 1 us load edge:
+The undervoltage path is a plain pair with two VFB devices and one reference device on an 8 uA tail. The reference side is compared with a 3.5 uA dead-zone source, so the path trips when VFB falls below the reference by nUT ln(1.56), about 16 mV at 27 C and 21 mV at 125 C. Above the trip the excess is mirrored by 4 and then by 8 onto amp, so amp can be pulled down with up to about 120 uA. Two details make it fast enough for a 1 us load edge:
 
 - Xuv_cl takes the dead-zone surplus and holds uv_z a few UT short of the point where Xuv_dio turns on. uv_z then only swings about 0.2 V to trip, instead of about 1 V from VDDH.
 - Xuv_drain empties uv_m at once when the trip ends, so the boost leaves no tail of current on amp.
 
-Note that the idle current of Xuv_dio is set by the clamp. With a 4/2 um clamp device, uv_m idled near 0.09 V at tt against the 1 uA of Xuv_drain, and with half that drain the boost was partly on at idle and VOUT moved by 11 mV.
+The boost outputs and the NMOS side of the OTA both reach amp through a second cascode (Xnc2), whose gate sits three NMOS diodes above ground. It splits the 4 V that amp sits above ground at 5.5 V. See "Offset at 125 C" below.
 
-The bias-ready hold keeps amp and PG at VDDH until a copy of the bias has charged bias_ok (a 0.2 pF MIM node), and EN low resets bias_ok. Without it the OTA has no bias early in a supply ramp, amp rides on VOUT through the Miller capacitor, and VOUT follows VDDH up.
+The reference for the OTA and both detectors is refh, VREFD held on the 1 pF filter capacitor behind a switch that is open from EN low until the bias is ready again. The bias-ready hold keeps amp and PG at VDDH, ov_z at VDDH and uv_m and shunt_g at VSS until a copy of the bias has charged bias_ok (a 0.2 pF MIM node), and EN low resets bias_ok. Without it the OTA has no bias early in a supply ramp, amp rides on VOUT through the Miller capacitor, and VOUT follows VDDH up.
+
+### Dead zones against mismatch
+
+Each dead zone is set against its own offset, with sigma(VT) = A_VT / sqrt(WL) and the kit's A_VT of 8.2 mV um (NMOS) and 12 mV um (PMOS) for the g5v0d10v5 devices.
+
+| Dead zone | Nominal | 3 sigma | Devices |
+|---|---|---|---|
+| overvoltage detector, 4:1 density against equal currents | about 50 mV at 27 C | about 10 mV | Xov_det 8/2, Xov_ref 4 x 8/2, Xov_dz and Xov_bias 4/4 |
+| undervoltage pair, 1.56:1 split | about 16 mV at 27 C | about 11 mV | Xuv_fb 2 x 8/2, Xuv_det 8/2, Xuv_dz 28/4 against the 16-unit tail |
+| undervoltage mirror, idle uv_pm current against the 1 uA drain | 3.5x at 27 C (uv_m idles at 9 mV) | 2x in current (20 mV of VSG) | Xuv_ra 20/1, Xuv_rb 4/2, Xuv_pm 2 x 4/1 |
+
+The last row is the one that had no margin. The clamp sets the VSG of Xuv_pm, so the idle current of the mirror depends on Xuv_ra, Xuv_rb and Xuv_pm, which were 10/0.5, 4/1 and 2/0.5 um (sigma 5.4, 6 and 12 mV). Worse, Xuv_pm is a 0.5 um device with VDDH across it, and DIBL raised its idle current nine times from 3.0 to 5.5 V. At tt without mismatch uv_m already rose from 6 to 57 mV over the sweep, so the drain was 89 % used at 5.5 V. A sample with a few sigma against it turned the boost on as VDDH rose and pulled amp down, and VOUT rose smoothly with VDDH.
 
 ## Results
 
@@ -117,6 +129,30 @@ The first sign-off run gave 1.202 mA from the test sink at fast against a 0.85 t
 ### VOUT while disabled
 
 In the `enable` bench VOUT drifts up to 0.24 V (3.0 V) and 0.44 V (5.5 V) at slow while EN is still low after the supply ramp. PG lags VDDH early in the ramp, so the pass device conducts briefly, and nothing but the feedback divider discharges VOUT afterwards. No row limits it, and the SRAM sees it only as a slow start from a few hundred millivolts.
+
+VOUT is not discharged when EN falls, and we keep it that way on purpose. The pass device turns off and VOUT decays through the feedback divider (about 180 kOhm, a time constant near 36 us on 200 pF at no load) and whatever the SRAM draws. A short EN low pulse therefore leaves the SRAM supplied, which the `en_fall` bench checks (row en_fall_vout), and a disable never dumps the 200 pF of decoupling through a switch at once. An SRAM that must lose its contents on disable needs its own discharge.
+
+### EN falling fired the VOUT shunt
+
+When EN fell, Xoff_ov pulled ov_y to VSS, Xov_ref (its gate still on the reference) dragged ov_x down with it, and Xov_det (its gate still on VFB) pulled ov_z low. That turned on Xov_sh and the shunt. In the `en_fall` bench on commit c370199 at fast and 5.5 V, a 300 ns EN low pulse took VOUT to 0.635 V with a 4.04 mA shunt peak. Xoff_ov is gone. ov_z is now held at VDDH and shunt_g and uv_m at VSS from EN low until bias_ok is back, so the shunt stays off while EN falls and during the pulse (about 30 nA at fast).
+
+Two more faults showed up behind it. The core pulls VREF to 0 V on disable, and the clamp of vdc_refdiv, whose well is on VREF, then drags VREFD down within 50 ns, so the loop restarted on a reference of about 0.5 V and the overvoltage path emptied VOUT. The reference of the OTA and both detectors is now refh, VREFD held on the 1 pF filter behind a switch that opens with bias_ok. And on restart the core's start-up kick floods the detector tails, which tripped the undervoltage boost against the amp hold and pushed VOUT to 2.4 V. The boost is now held by bias_ok as well.
+
+What remains is the restart itself. EN low resets bias_ok, so amp and PG go to VDDH, and after the pulse the loop waits for the core (about 1 us at 3.0 V) and for bias_ok before amp can come down again. VOUT sags on the divider current meanwhile (about 50 mV/us at no load), the undervoltage boost catches it late and overshoots, and the overvoltage path then fires the shunt. The figures are in the results table below. A cure needs a restart that does not park amp at VDDH for a short pulse, or a core that keeps VREF through a short EN low pulse.
+
+### Offset at 125 C
+
+At fast, 5.5 V and no load, VFB sat 19.7 mV above the reference (op of the `op` deck with inner currents, schematic). The loop bench printed a DC loop gain of only 54.7 dB there, against 77 dB at tt. The cause was impact ionisation in Xnc_ref, which had amp minus about 0.3 V across it (4.2 V): 46 nA of substrate current left amp, and the undervoltage outputs leaked another 14 nA through DIBL. A second NMOS cascode (Xnc2, gate three diodes above ground) now takes part of that voltage. VFB now sits 6.2 mV above the reference, and the DC loop gain at fast and no load is 71.3 dB, or 0.027 % of VOUT. The loop bench prints dc_gain_db and gain_error_pct at every corner and load, and the gain error is below 0.03 % everywhere, far inside 0.5 %, so no row is added for it. Routing the undervoltage outputs through Xnc2 too cost 9 mV of load dip at tt, so they still sink straight from amp.
+
+### Line change over mismatch
+
+In the line run over the 20 fixed mismatch seeds at tt, two samples moved by 36 and 19 mV from 3.0 to 5.5 V. The undervoltage mirror was the cause (see "Dead zones against mismatch" above). With the 1 um mirror and clamp devices the worst of the 20 samples moves by FIGURE_MM (row line_reg_mismatch), and at tt without mismatch uv_m now idles at 12 to 15 mV over the whole sweep.
+
+The longer devices made the boost slower to start. At tt the load dip went from 1.653 V (the same cells with the 0.5 um mirror) to 1.614 V, because the old mirror was already 75 % of the way to tripping at 5.0 V and tripped early for that reason. Narrowing Xuv_rb to 2/2 um moves the idle current of the mirror up to about 40 % of the drain, and a 7/16-tail dead zone in place of a half-tail one trips the pair about 9 mV sooner. Together they give back most of it (1.622 V at tt, 1.631 V at fast).
+
+### Load applied in 1 us
+
+The specification's window holds with less margin than we want. load_apply reads FIGURE_LA and load_apply_hot (fast, 3.0 V) 1.627 V, against 1.62 V and the 1.64 V we aimed for. Most of the dip happens before the undervoltage path answers: VOUT falls as t^2 on a 1 us ramp, so the trip is late, and once the boost starts it overdrives PG. In a rerun of the fast deck of an intermediate revision with a 2 ns time step (the bench takes up to 20 ns), the dip was 26 mV deeper (1.556 V against 1.582 V) and VOUT overshot to 2.04 V within 60 ns of the trip, which the bench does not see because vout_max is read only after the release. A linear fast path at the pass gate is the next step.
 
 ### Operating point at slow, 3.0 V and 5 mA
 

@@ -6,10 +6,20 @@ The mux is two transmission gates into MUXO, which drives only the gate of the t
 |---|---|---|---|
 | VREF PMOS | SEL | VDDH | VSG is VREF, enough at every corner |
 | VREF NMOS | SELB | VSS | helps at high VDDH only |
-| VFB PMOS | SELB | MUXO | see below |
+| VFB PMOS | SELB | own well, see below | see below |
 | VFB NMOS | SEL | VSS | only 1.5 V of gate drive at VDDH = 3.0 V |
 
-The VFB PMOS would hardly open with its well on VDDH, because 1.5 to 4 V of back bias raise its threshold above the 1.5 V of VSG. Its well is tied to MUXO rather than to VFB. When VFB is selected MUXO equals VFB, so there is no body effect. When VREF is selected the well sits at VREF, above both of its p+ regions, so no junction is forward biased. A well tied to VFB would instead forward-bias the MUXO-side junction by about 1 V and pull VREF into VFB.
+The VFB PMOS would hardly open with its well on VDDH, because 1.5 to 4 V of back bias raise its threshold above the 1.5 V of VSG. It therefore sits in its own well, which three small PMOS switches (1/0.5 um, bodies on the same well) tie to the right node:
+
+| Switch | Connects the well to | On when |
+|---|---|---|
+| xwell_sel | MUXO | VFB is selected (SELB low), so there is no body effect |
+| xwell_muxo | MUXO | MUXO is a threshold above VFB, which is the normal VREF-selected state |
+| xwell_fb | VFB | VFB is a threshold above MUXO |
+
+The last two form a maximum selector, so the well follows the higher of VFB and MUXO and neither p+ region can forward-bias into it. Between the two thresholds the well floats at the level it last had, which is above both.
+
+The first cut had the well tied to MUXO. That was fine in steady state, but when EN falls the core pulls VREF to 0 V, MUXO follows through the VREF switch, and VFB stays up for tens of microseconds on the 200 pF of VOUT. The VFB p+ then forward-biased into the well by 0.91 V with a 56 uA peak (1.5 pC). That p+ is the emitter of a vertical PNP into the substrate, so the well now follows VFB instead. The `en_fall` bench prints the largest forward bias of either p+ region from the first EN fall to the end of a lasting disable (row en_fall_junction, at most 0.3 V).
 
 ## Results
 
