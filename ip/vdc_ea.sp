@@ -149,7 +149,7 @@ Xuv_dz uv_z bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=28 l=4 ad=8.12 as=8.
 * uv_z clamp
 * The dead-zone surplus leaves through Xuv_cl, which holds uv_z a few UT short of turning Xuv_dio on.
 * The clamp sets the idle current of Xuv_pm to about 40 % of the Xuv_drain current at 27 C, and the
-* 3-sigma VSG error of Xuv_ra, Xuv_rb and Xuv_pm (about 20 mV at 12 mV um) moves it by less than 2x.
+* 3-sigma VSG error of Xuv_ra, Xuv_rb and Xuv_pm (about 24 mV at 12 mV um) moves it by about 2x, to 80 %.
 Xuv_ra uv_ra uv_ra VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xuv_rb uv_rb uv_rb uv_ra VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xuv_rn uv_rb IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

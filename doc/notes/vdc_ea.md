@@ -40,26 +40,38 @@ Each dead zone is set against its own offset, with sigma(VT) = A_VT / sqrt(WL) a
 |---|---|---|---|
 | overvoltage detector, 4:1 density against equal currents | about 50 mV at 27 C | about 10 mV | Xov_det 8/2, Xov_ref 4 x 8/2, Xov_dz and Xov_bias 4/4 |
 | undervoltage pair, 1.56:1 split | about 16 mV at 27 C | about 11 mV | Xuv_fb 2 x 8/2, Xuv_det 8/2, Xuv_dz 28/4 against the 16-unit tail |
-| undervoltage mirror, idle uv_pm current against the 1 uA drain | 3.5x at 27 C (uv_m idles at 9 mV) | 2x in current (20 mV of VSG) | Xuv_ra 20/1, Xuv_rb 4/2, Xuv_pm 2 x 4/1 |
+| undervoltage mirror, idle uv_pm current against the 1 uA drain | 2.5x at 27 C (uv_m idles at 12 to 15 mV) | about 2x in current (24 mV of VSG) | Xuv_ra 20/1, Xuv_rb 2/2, Xuv_pm 2 x 4/1 |
 
-The last row is the one that had no margin. The clamp sets the VSG of Xuv_pm, so the idle current of the mirror depends on Xuv_ra, Xuv_rb and Xuv_pm, which were 10/0.5, 4/1 and 2/0.5 um (sigma 5.4, 6 and 12 mV). Worse, Xuv_pm is a 0.5 um device with VDDH across it, and DIBL raised its idle current nine times from 3.0 to 5.5 V. At tt without mismatch uv_m already rose from 6 to 57 mV over the sweep, so the drain was 89 % used at 5.5 V. A sample with a few sigma against it turned the boost on as VDDH rose and pulled amp down, and VOUT rose smoothly with VDDH.
+The last row is the one that had no margin. The clamp sets the VSG of Xuv_pm, so the idle current of the mirror depends on Xuv_ra, Xuv_rb and Xuv_pm, which were 10/0.5, 4/1 and 2/0.5 um (sigma 5.4, 6 and 12 mV) and are now 20/1, 2/2 and 4/1 um. Worse, Xuv_pm is a 0.5 um device with VDDH across it, and DIBL raised its idle current nine times from 3.0 to 5.5 V. At tt without mismatch uv_m already rose from 6 to 57 mV over the sweep, so the drain was 89 % used at 5.5 V. A sample with a few sigma against it turned the boost on as VDDH rose and pulled amp down, and VOUT rose smoothly with VDDH.
 
 ## Results
 
-All figures are from the schematic, from the sign-off run of `.ci/run` on commit 7ee11d4, which includes the 16/4 um cascodes described at the end of this note. Where a row covers several supplies or loads, the worst is given.
+All figures are from the schematic. The rows of the first table come from `signoff sim` of each bench at each corner on the cells of commit edf9e62 with the maximum-selector well in vdc_testmux, which the final mux replaced (the loop does not see the mux while test mode is off). Where a row covers several supplies or loads, the worst is given.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| load_apply (vout_min) | at least 1.62 V | 1.639 V | 1.669 V | 1.621 V |
-| load_release (vout_max) | at most 1.98 V | 1.872 V | 1.919 V | 1.922 V |
-| startup_peak | at most 1.98 V | 1.747 V | 1.799 V | 1.793 V |
-| startup (settle) | at most 50 us | 24.4 us | 31.8 us | 18.5 us |
-| startup_final | 1.62 to 1.98 V | 1.740 to 1.747 V | 1.794 to 1.799 V | 1.769 to 1.792 V |
-| enable_peak | at most 1.98 V | 1.747 V | 1.799 V | 1.793 V |
-| loop_pm | at least 45 deg | 63.7 deg | 68.7 deg | 59.5 deg |
+| load_apply (vout_min) | at least 1.62 V | 1.622 V | 1.670 V | 1.631 V |
+| load_apply_hot (fast, 3.0 V) | at least 1.62 V | | | 1.627 V |
+| load_release (vout_max) | at most 1.98 V | 1.872 V | 1.919 V | 1.926 V |
+| startup_peak | at most 1.98 V | 1.743 V | 1.798 V | 1.779 V |
+| startup (settle) | at most 50 us | 25.0 us | 33.3 us | 18.7 us |
+| startup_final | 1.62 to 1.98 V | 1.740 to 1.743 V | 1.794 to 1.798 V | 1.769 to 1.778 V |
+| enable_peak | at most 1.98 V | 1.743 V | 1.798 V | 1.779 V |
+| loop_pm | at least 45 deg | 63.7 deg | 68.5 deg | 58.5 deg |
+| loop DC gain, no load (printed) | | 77.5 dB | 75.7 dB | 71.3 dB |
 | ota_headroom | at least 0.5 V | | 0.592 V | |
-| iq | at most 60 uA | 50.6 uA | | |
-| line_reg | at most 15 mV | 4.83 mV | 4.12 mV | 13.52 mV |
+| iq | at most 60 uA | 50.5 uA | | |
+
+The `en_fall` rows and the line rows come from the final cells, `signoff sim` of `en_fall` at each corner and the line decks rerun by hand.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| en_fall_vout | at least 1.62 V | 1.610 V (3.0 V) | 1.622 V | 1.643 V |
+| en_fall_shunt | at most 10 uA | 1209 uA | 1849 uA | 486 uA |
+| en_fall_junction | at most 0.3 V | 0 V (0.77 V reverse) | 0 V (0.70 V reverse) | 0 V (0.74 V reverse) |
+| VOUT peak after the pulse (printed) | | 2.006 V | 2.062 V | 1.997 V |
+| line_reg | at most 15 mV | 3.16 mV | 3.70 mV | 6.78 mV |
+| line_reg_mismatch | at most 15 mV | FIGURE_MM | | |
 
 ## Design failures met on the way
 
@@ -146,13 +158,13 @@ At fast, 5.5 V and no load, VFB sat 19.7 mV above the reference (op of the `op` 
 
 ### Line change over mismatch
 
-In the line run over the 20 fixed mismatch seeds at tt, two samples moved by 36 and 19 mV from 3.0 to 5.5 V. The undervoltage mirror was the cause (see "Dead zones against mismatch" above). With the 1 um mirror and clamp devices the worst of the 20 samples moves by FIGURE_MM (row line_reg_mismatch), and at tt without mismatch uv_m now idles at 12 to 15 mV over the whole sweep.
+In the line run over the 20 fixed mismatch seeds at tt on the cells of commit c370199, two samples moved by 36 and 19 mV from 3.0 to 5.5 V. The undervoltage mirror was the cause (see "Dead zones against mismatch" above). With the 1 um mirror and clamp devices the worst of the 20 samples moves by FIGURE_MM (row line_reg_mismatch), and at tt without mismatch uv_m now idles at 12 to 15 mV over the whole sweep.
 
 The longer devices made the boost slower to start. At tt the load dip went from 1.653 V (the same cells with the 0.5 um mirror) to 1.614 V, because the old mirror was already 75 % of the way to tripping at 5.0 V and tripped early for that reason. Narrowing Xuv_rb to 2/2 um moves the idle current of the mirror up to about 40 % of the drain, and a 7/16-tail dead zone in place of a half-tail one trips the pair about 9 mV sooner. Together they give back most of it (1.622 V at tt, 1.631 V at fast).
 
 ### Load applied in 1 us
 
-The specification's window holds with less margin than we want. load_apply reads FIGURE_LA and load_apply_hot (fast, 3.0 V) 1.627 V, against 1.62 V and the 1.64 V we aimed for. Most of the dip happens before the undervoltage path answers: VOUT falls as t^2 on a 1 us ramp, so the trip is late, and once the boost starts it overdrives PG. In a rerun of the fast deck of an intermediate revision with a 2 ns time step (the bench takes up to 20 ns), the dip was 26 mV deeper (1.556 V against 1.582 V) and VOUT overshot to 2.04 V within 60 ns of the trip, which the bench does not see because vout_max is read only after the release. A linear fast path at the pass gate is the next step.
+The specification's window holds with less margin than we want. load_apply reads 1.622 V at tt, 1.670 V at slow and 1.631 V at fast, and load_apply_hot (fast, 3.0 V) 1.627 V, against 1.62 V and the 1.64 V we aimed for. Most of the dip happens before the undervoltage path answers: VOUT falls as t^2 on a 1 us ramp, so the trip is late, and once the boost starts it overdrives PG. In a rerun of the fast deck of an intermediate revision with a 2 ns time step (the bench takes up to 20 ns), the dip was 26 mV deeper (1.556 V against 1.582 V) and VOUT overshot to 2.04 V within 60 ns of the trip, which the bench does not see because vout_max is read only after the release. A linear fast path at the pass gate is the next step.
 
 ### Operating point at slow, 3.0 V and 5 mA
 
