@@ -71,7 +71,7 @@ The `en_fall` rows and the line rows come from the final cells, `signoff sim` of
 | en_fall_junction | at most 0.3 V | 0 V (0.77 V reverse) | 0 V (0.70 V reverse) | 0 V (0.74 V reverse) |
 | VOUT peak after the pulse (printed) | | 2.006 V | 2.062 V | 1.997 V |
 | line_reg | at most 15 mV | 3.16 mV | 3.70 mV | 6.78 mV |
-| line_reg_mismatch | at most 15 mV | FIGURE_MM | | |
+| line_reg_mismatch | at most 15 mV | 4.28 mV (worst of 20) | | |
 
 ## Design failures met on the way
 
@@ -158,7 +158,7 @@ At fast, 5.5 V and no load, VFB sat 19.7 mV above the reference (op of the `op` 
 
 ### Line change over mismatch
 
-In the line run over the 20 fixed mismatch seeds at tt on the cells of commit c370199, two samples moved by 36 and 19 mV from 3.0 to 5.5 V. The undervoltage mirror was the cause (see "Dead zones against mismatch" above). With the 1 um mirror and clamp devices the worst of the 20 samples moves by FIGURE_MM (row line_reg_mismatch), and at tt without mismatch uv_m now idles at 12 to 15 mV over the whole sweep.
+In the line run over the 20 fixed mismatch seeds at tt on the cells of commit c370199, two samples moved by 36 and 19 mV from 3.0 to 5.5 V. The undervoltage mirror was the cause (see "Dead zones against mismatch" above). With the 1 um mirror and clamp devices the worst of the 20 samples moves by 4.28 mV (row line_reg_mismatch; samples 1 to 7 from `signoff sim`, 8 to 20 from the same sign-off decks rerun by hand with ngbehavior=hsa, since `signoff sim` runs eight samples at once), and at tt without mismatch uv_m now idles at 12 to 15 mV over the whole sweep.
 
 The longer devices made the boost slower to start. At tt the load dip went from 1.653 V (the same cells with the 0.5 um mirror) to 1.614 V, because the old mirror was already 75 % of the way to tripping at 5.0 V and tripped early for that reason. Narrowing Xuv_rb to 2/2 um moves the idle current of the mirror up to about 40 % of the drain, and a 7/16-tail dead zone in place of a half-tail one trips the pair about 9 mV sooner. Together they give back most of it (1.622 V at tt, 1.631 V at fast).
 
