@@ -61,8 +61,8 @@ signoff: build
 # Two lanes run side by side, one ngspice each, and every run has its own folder.
 CROSSINGS := benches/crossings/crossings.toml
 CROSSING_CORNERS := ff_3v0_hot ss_5v5_cold ss_3v0_hot ss_rclow_cold ff_rchigh_hot
-CROSSING_LANE_A := function drift line loop atest atest_loop
-CROSSING_LANE_B := op_vs_tran load_step startup enable op modes
+CROSSING_LANE_A := function drift line loop atest atest_loop second_state
+CROSSING_LANE_B := op_vs_tran load_step startup enable op modes en_fall
 
 crossings: build
 	$(PYTHON) scripts/xhigh_repair.py corners --limits $(CROSSINGS) $(CORNER_CELLS)
