@@ -139,3 +139,144 @@ Second review
      - Bit 3 (the key) is shifted in first and bit 0 last. To read VFB the tester sends 1, 0,
        1, 1.
      - ``function`` (row ``function_test_mode``) and the controller's RTL
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every transistor row on the schematic. Its review reran the sign-off
+benches at five crossings of the ranges and over a second mismatch draw, and hunted faults at
+limits and mode changes with short runs. Cases 1 to 10 came from that review and cases 11 to
+14 from the crossing runs. Cases 15 to 18 were met while the core was drawn. Where a fix is
+only partial, the remaining figure is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Line regulation over the 20-seed draw at tt and 1 mA reads 36 and 19 mV in two samples.
+     - serious
+     - The undervoltage mirror's 0.5 um devices carried VDDH, and their idle current rose nine
+       times from 3.0 to 5.5 V, so samples a few sigma off tripped the boost as VDDH rose. The
+       mirror and clamp devices are now 1 um long, and each dead zone's comment gives its
+       3-sigma offset. The worst sample reads 4.28 mV.
+     - ``line`` over 20 seeds (row ``line_reg_mismatch``)
+   * - 2
+     - load_apply is met by 0.6 mV at fast, and misses at 3.0 V and 125 C.
+     - serious
+     - Partly fixed by a 7/16-tail undervoltage dead zone. The dip is 1.630 V at tt, 1.631 V at
+       fast and 1.627 V at fast and 3.0 V, short of the 1.64 V aim.
+     - ``load_step`` (rows ``load_apply`` and ``load_apply_hot``); ``load_apply_margin`` in
+       ``signoff/pending``
+   * - 3
+     - VREF overshoots to 3.30 V when EN rises with VDDH steady at 5.5 V.
+     - serious
+     - While EN was low, the start-up sense chain charged the node above its enable switch to
+       4.6 V, and that charge went into the kick when EN rose. The switch now sits at the top of
+       the chain and the injector is 0.42/10. The peak is at most 0.003 % above final.
+     - ``enable`` at 3.0 and 5.5 V (row ``enable_vref_peak``, at most 5 %)
+   * - 4
+     - Every DC sweep needs gmin stepping between points, and one sweep point at ss with low
+       passives lands on a state with VREF 0.64 V and VOUT 0.70 V.
+     - serious
+     - That state holds the top of R at 339 V, past the zero of the res_xhigh_po body's voltage
+       coefficient, so it is a false solution of the model. A transient from it stays there, and
+       from the same state with R's top anywhere below 200 V the start-up recovers. Newton's
+       failure between sweep points appears in the HSPICE-compatible mode with a four-transistor
+       cascode branch and has no single element at fault, so it stays listed.
+     - ``second_state`` (row ``second_state_exit``) and ``op_vs_tran`` (row ``op_vs_tran``, at
+       most 2 mV at every corner); ``dc_convergence`` in ``signoff/pending``
+   * - 5
+     - vdc_testbuf sits inside the top cell's file, and the divider and tap tree of vdc_out were
+       typed by a script that was not committed.
+     - minor
+     - vdc_testbuf has its own file and library entry. ``scripts/divider_taps.py`` writes the
+       divider and tap tree, and the file's first line says so.
+     - ``atest``; ``tests/test_divider_taps.py``
+   * - 6
+     - CI stops when a tool is missing instead of installing it.
+     - minor
+     - ``.ci/run`` installs missing tools from Debian's packages and names what only the
+       machine image provides (signoff, Magic, the PDK, OpenROAD-flow-scripts).
+     - every CI run
+   * - 7
+     - EN falling fires the overvoltage shunt, and a 300 ns EN low pulse takes VOUT to 0.65 V.
+     - serious
+     - The overload paths (ov_z, shunt_g, uv_m) and the amplifier's reference are held from EN low
+       until the bias is ready again, so the shunt stays off while EN falls and during the pulse.
+       The restart after the pulse still sags VOUT to 1.610 V at tt and 3.0 V, peaks at up to
+       2.062 V and fires the shunt. VOUT is not discharged while disabled, on purpose.
+     - ``en_fall`` at 3.0 and 5.5 V (rows ``en_fall_vout``, ``en_fall_shunt``,
+       ``en_fall_peak``); the restart is listed in ``signoff/pending``
+   * - 8
+     - At disable, the p+ to n-well junction of the VFB mux PMOS is forward-biased by 0.91 V.
+     - minor
+     - The switch's well is on MUXO only while VFB is selected and on VDDH otherwise, so every
+       p+ stays at least 0.70 V reverse-biased. The VFB selection now settles in 7 to 15 us,
+       which is listed.
+     - ``en_fall`` (row ``en_fall_junction``); ``testmux_settle`` in ``signoff/pending``
+   * - 9
+     - EN and TRIM have no pull-down, and a floating EN draws up to 0.96 mA at 5.5 V.
+     - minor
+     - EN has a pull-down of six 0.42/20 NMOS in series (0.4 to 4.1 uA when driven high). VIL and
+       VIH are 0.3 and 0.7 VDDH. TRIM pins are tied on the chip and get none.
+     - ``benches/block/inbuf_trip.sp`` at five corner settings; ``iq``
+   * - 10
+     - At fast, 125 C and no load, VFB sits 20 mV above VREFD.
+     - minor
+     - Impact ionisation in the NMOS cascode under the amplifier output drew 46 nA. A second
+       cascode shares its voltage. The DC loop gain rose from 54.7 to 71.3 dB and the static
+       error is at most 0.03 % of VOUT.
+     - ``loop`` prints ``dc_gain_db`` and ``gain_error_pct`` at every corner and load
+   * - 11
+     - A line sweep at ss with low passives lands at 4.1 V on a state with VREF 0.64 V and VOUT
+       0.70 V.
+     - serious
+     - See case 4. The state is a false solution of the resistor model, and the start-up leaves
+       every physical version of it.
+     - ``second_state`` at every corner, 3.0, 4.1 and 5.5 V (row ``second_state_exit``)
+   * - 12
+     - load_apply misses at 3.0 V and 125 C (1.576 V at ff, 1.584 V at ss).
+     - serious
+     - As case 2.
+     - row ``load_apply_hot`` (fast corner, 3.0 V)
+   * - 13
+     - Line reads 16.1 mV at ff with high passives.
+     - minor
+     - The undervoltage mirror of case 1 and the second cascode of case 10.
+     - crossing record in ``doc/notes/crossings.md``
+   * - 14
+     - The test sink reads 0.820 to 1.198 mA at the crossings against 0.85 to 1.15 mA.
+     - minor
+     - None with the kit's resistors. The res_high_po sheet and its temperature coefficient
+       spread 1.45 times, against the window's 1.35, and every on-chip alternative spreads at
+       least as much. The sink is centred (0.996 mA at tt), and the tester measures it as the
+       VDDH current with the sink on minus off.
+     - ``function`` (row ``function_sink``); ``sink_crossings`` in ``signoff/pending``
+   * - 15
+     - M8 drawn as five 8/2 units falls in another model bin than one 40 um finger, lowering
+       VREF by 1.9 mV at fast and load_apply to 1.6196 V.
+     - serious
+     - M8 is one 40 um finger, and VREF matches the schematic within 0.1 mV at every corner.
+     - ``load_step`` at fast on the extracted core
+   * - 16
+     - The drawn wiring slows start-up, 27.06 us against 25.03 us at tt.
+     - minor
+     - The start-up group sits under the PMOS rows and nets that stay in one channel have short
+       tracks (26.15 us).
+     - ``startup`` on the extracted core
+   * - 17
+     - The extraction renames inner nets that the low-state start sets with .ic.
+     - minor
+     - Inner nets are labelled in the layout.
+     - ``second_state`` on the extracted core
+   * - 18
+     - Metal3 runs within 1.34 um of the MIM capacitor (capm.2b_a, capm.11).
+     - minor
+     - Tracks keep 2 um away and the bottom plate is reached through metal4.
+     - DRC of ``signoff/vdc_core.toml``

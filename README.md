@@ -71,6 +71,8 @@ The rows with no figure wait for parts that are not built yet (the real-number m
 
 TEST_EN must stay low while VDDH ramps, while EN is low, and until 50 us after both VDDH and EN are up. The controller runs from VOUT, so before then its flops may hold any state, and only TEST_EN low clears them.
 
+While EN is low the pass device, the bias and the overload paths are off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF at no load) and through the load. We chose this so that the SRAM is not dumped through a switch and keeps its supply through a short EN glitch. An SRAM that must lose its contents on disable needs a discharge of its own. Note that the restart after a short EN low pulse is not clean yet: after 300 ns low at no load, VOUT dips to 1.610 V (tt, 3.0 V) and peaks at up to 2.062 V (slow), and the overvoltage shunt fires. Keep EN static while the SRAM holds data until this is fixed (signoff/pending lists it).
+
 ## Test mode
 
 A word is four bits on TDI, taken on rising TCK edges, key bit first. The word only takes effect if its key bit is 1, and it takes effect on the fourth edge. Dropping TEST_EN clears the controller at once, so a partial word is lost.
