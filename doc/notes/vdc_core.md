@@ -94,6 +94,8 @@ Two changes fix it. The enable switch now sits at the top of the chain, so no ch
 | switch at the top and MS3 four units | 25.6, 19.2, 13.5 % | |
 | switch at the top and MS4 0.42/10 (kept) | 1.3, 0, 1.7 % | 4.6 us |
 
+Note that the longer injector slows the core's wake-up at 3.0 V (VREF within 2 % of final 2.8, 4.6 and 2.1 us after EN at tt, slow and fast, against 0.58, 1.20 and 0.36 us in the first cut). We also tried the first cut's chain with two 0.42/2 NMOS diodes in series clamping kick instead. On the schematic it gave no VREF overshoot and woke within 0.75, 1.31 and 0.65 us. Drawn and extracted, it did not help the macro, though. The VOUT dip after a 300 ns EN low pulse at tt and 3.0 V stayed at 1.504 V (1.505 V with the kept version), and start-up at slow took 37.0 us against 35.7 us, so we kept the switch at the top.
+
 The row enable_vref_peak holds the VREF peak within 5 % of its final value at every corner and at 3.0 and 5.5 V. In `signoff sim signoff/vdc.toml enable` at tt, slow and fast (schematic) the worst is 0.0026 % at fast and 5.5 V, and VOUT's enable_peak is unchanged (1.7988 V at slow). The startup bench at the three corners gives 33.0 us at worst (slow, 3.0 V, 5 mA), against 31.8 us before.
 
 ## Low state at ss with low passives
