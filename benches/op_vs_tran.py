@@ -56,8 +56,10 @@ def operating_point(corner, code, temp_c, vdd, load):
 def transient(corner, code, temp_c, vdd, load):
     supply = vdcsim.pwl([(0.0, 0.0), (RAMP_US * US, vdd)])
     lines = [
-        # from rest, every node at 0 V, so that no operating point is taken at all
-        f"tran 50n {STOP_US:g}u 0 100n uic",
+        # From rest, every node at 0 V, so that no operating point is taken at all. A 100 ns
+        # step let the start-up kick throw R's top to 220 V at ss with low passives and 125 C,
+        # onto the false branch of the res_xhigh_po body, so the step is the start-up bench's.
+        f"tran 20n {STOP_US:g}u 0 50n uic",
         f"meas tran vout_tran avg v(vout) from={FINAL_US[0]:g}u to={FINAL_US[1]:g}u",
         f"meas tran vout_earlier avg v(vout) from={EARLIER_US[0]:g}u to={EARLIER_US[1]:g}u",
         "set numdgt=9",

@@ -108,7 +108,7 @@ A hand calculation uses R = 80 kOhm. M1 and M2 run in moderate inversion, so the
 | hand, 27 C | 0.94 uA | 2.19 V | 1.42 V |
 | tt, 27 C, 5.0 V | 0.979 uA | 2.229 V | 1.449 V |
 
-The tt row is from benches/block/core_op.sp (schematic). Over temperature, the drift bench of the same CI run gave these figures on the repaired netlists, at each corner's supply.
+The tt row is from benches/block/core_op.sp (schematic). Over temperature, the drift bench of the CI run of commit 7ee11d4 gave these figures on the repaired schematic netlists, at each corner's supply. The drawn core's figures follow below.
 
 | Process | I_ref at 27 C | VREF at 27 C | VREF, -40 to 125 C | Drift |
 |---|---|---|---|---|
@@ -116,16 +116,28 @@ The tt row is from benches/block/core_op.sp (schematic). Over temperature, the d
 | ss, 3.0 V | 0.847 uA | 2.2576 V | 2.2535 to 2.2996 V | 123.6 ppm/C |
 | ff, 5.5 V | 1.171 uA | 2.2117 V | 2.2117 to 2.2658 V | 148.1 ppm/C |
 
+## Layout of the core
+
+The core is drawn by layout/vdc_core.tcl, which `make layout` runs in Magic with the PDK's device generators. The rows hold the PMOS mirror and its cascodes interdigitated with dummies, the 3 x 3 common centroid of M1 and the eight M2 units inside a ring of 16 dummies, M13 beside M8, R between dummy strips, and the start-up group. Every device has its own tap ring. doc/notes/vdc_core_layout.md gives the floorplan and the failures met while drawing it, and `make png` draws the picture below from the GDS.
+
+![vdc_core layout](doc/vdc_core_layout.png)
+
+`signoff run signoff/vdc_core.toml` checks the drawn core on its own (DRC in KLayout and Magic, LVS in netgen against ip/vdc_core.sp, and the drift row on signoff's own extraction). The build then stamps the extracted netlist for each corner (scripts/xhigh_repair.py), and the whole-macro configuration simulates that netlist in place of the schematic.
+
+CORE_RESULTS
+
 ## Using it
 
-The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool, which judges the figures against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which CI prints on every run.
+The project needs ngspice 45, Yosys, Icarus Verilog, Magic, netgen, KLayout, Python 3 with pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool, which judges the figures against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which CI prints on every run.
 
 | Command | What it does |
 |---|---|
-| `make function` | builds the controller netlist and the per-corner netlists, then runs the main job: the whole macro at the typical corner (trim search, power-up, load changes, test mode) |
-| `make check` | builds, runs the unit tests, then `signoff run signoff/vdc.toml` over every row and corner |
+| `make function` | builds the controller netlist, draws and extracts the core and writes the per-corner netlists, then runs the main job: the whole macro at the typical corner (trim search, power-up, load changes, test mode) |
+| `make check` | builds, runs the unit tests, then `signoff run` on signoff/vdc_core.toml (the drawn core) and signoff/vdc.toml (the whole macro) over every row and corner |
+| `make crossings` | runs each block's short benches once at five crossings of the ranges, outside CI (doc/notes/crossings.md) |
+| `make layout`, `make png` | draws the core into build/layout, and redraws doc/vdc_core_layout.png |
 
-`.ci/run` installs what is missing and then calls `make check`. A whole run took 533 s on this machine with nothing else running, and 865 s while other simulations shared the cores. `make models` writes the model headers that the block benches in benches/block include.
+`.ci/run` installs from Debian's packages whatever tool is missing, names what only the machine image provides, and then calls `make check`. CI_TIME `make models` writes the model headers that the block benches in benches/block include.
 
 ## Layout of the repository
 
@@ -133,9 +145,11 @@ The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with pytest, the S
 |---|---|
 | ip | one SPICE subcircuit per block, and the top cell vdc.sp |
 | rtl | the test-mode controller |
+| layout | the Magic script that draws the core |
 | benches | top-level benches, one per figure, and the Python that writes the command benches |
 | benches/block | block benches, run by hand from their folder |
-| scripts | controller synthesis, res_xhigh_po length repair, model headers, the README's results table |
+| benches/crossings | the configuration of the range crossings |
+| scripts | controller synthesis, res_xhigh_po length repair, the divider generator, model headers, the layout picture, the README's results table |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | the design review and the design notes of each block |
-| tests | unit tests of the scripts that compute figures |
+| tests | unit tests of the scripts that compute figures, their inputs in tests/cases, and the planted faults in tests/cases/faults |
