@@ -14,34 +14,42 @@ xhigh_rs follows the res setting and vio follows the process, as in the locked c
 
 ## Results
 
-All figures are from `make crossings` on commit 5a9c87d (schematic), which ran `signoff sim benches/crossings/crossings.toml BENCH --corner CROSSING -j 1` for each bench and crossing. Where a row covers two loads, the worst is given.
+The figures below are from `signoff sim benches/crossings/crossings.toml BENCH --corner CROSSING -j 1` for each bench and crossing, run in five lanes of one ngspice each on the circuits of commit adf270f (the drawn core's extracted netlist, every other block from its schematic). `make crossings` runs the same commands in two lanes. Where a row covers two loads or supplies, the worst is given. Bold figures miss.
 
 | Row | Limit | ff_3v0_hot | ss_5v5_cold | ss_3v0_hot | ss_rclow_cold | ff_rchigh_hot |
 |---|---|---|---|---|---|---|
-| vout_window (op_vs_tran.vout_worst) | 1.62 to 1.98 V | 1.8536 V | 1.8293 V | 1.8293 V | 1.8708 V | 1.8566 V |
-| op_vs_tran | at most 2 mV | 0.0003 mV | 0.0024 mV | 0.0024 mV | 0.0007 mV | 0.0011 mV |
-| ref_drift | at most 250 ppm/C | 148.5 | 126.0 | 123.6 | 187.1 | 172.8 |
-| line_reg, 1 mA | at most 15 mV | 13.52 mV | 4.12 mV | 8.82 mV | **1149 mV** | **16.06 mV** |
-| loop_pm | at least 45 deg | 58.6 deg | 66.9 deg | 58.8 deg | 68.2 deg | 59.3 deg |
-| load_apply | at least 1.62 V | **1.5764 V** | 1.7228 V | **1.5843 V** | 1.7151 V | **1.5307 V** |
-| load_release | at most 1.98 V | 1.9453 V | 1.9078 V | 1.9592 V | 1.9590 V | 1.8244 V |
-| startup | at most 50 us | 18.5 us | 25.0 us | 24.9 us | 23.4 us | 20.2 us |
-| startup_peak | at most 1.98 V | 1.7711 V | 1.7988 V | 1.7845 V | 1.8429 V | 1.6962 V |
-| startup_final | 1.62 to 1.98 V | 1.7691 V | 1.7978 V | 1.7830 V | 1.8429 V | 1.6805 V |
-| enable_peak | at most 1.98 V | 1.7712 V | 1.7988 V | 1.7845 V | 1.8429 V | 1.6962 V |
-| ota_headroom, 5 mA | at least 0.5 V | 1.359 V | 3.185 V | 1.136 V | 0.589 V | 3.984 V |
-| atest_vref | at most 10 mV | 0.817 mV | 0.222 mV | 0.687 mV | 0.244 mV | 0.794 mV |
-| atest_pm | at least 45 deg | 67.4 deg | 67.8 deg | 76.4 deg | 56.8 deg | 78.4 deg |
-| modes_no_enable, modes_word_taken | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| function | 1.62 to 1.98 V | 1.8301 to 1.8314 V | 1.8283 to 1.8294 V | 1.8132 to 1.8150 V | 1.8124 to 1.8127 V | 1.8332 to 1.8490 V |
-| function_sink | 0.85 to 1.15 mA | 1.096 mA | 0.9215 mA | **0.8201 mA** | **1.198 mA** | **0.8443 mA** |
+| vout_window | 1.62 to 1.98 V | 1.839 V | 1.828 V | 1.828 V | 1.863 V | 1.855 V |
+| op_vs_tran | at most 2 mV | 0.0003 mV | 0.0028 mV | 0.0028 mV | **890.1 mV** (0.0008 mV with the 50 ns step) | 0.0013 mV |
+| ref_drift | at most 250 ppm/C | 148.5 ppm/C | 125.9 ppm/C | 123.1 ppm/C | 187.2 ppm/C | 172.9 ppm/C |
+| line_reg | at most 15 mV | 6.815 mV | 3.923 mV | 4.726 mV | 3.79 mV | 8.162 mV |
+| loop_pm | at least 45 deg | 58.33 deg | 67.91 deg | 58.59 deg | 67.92 deg | 58.21 deg |
+| load_apply | at least 1.62 V | 1.629 V | 1.69 V | 1.628 V | 1.728 V | **1.519 V** |
+| load_release | at most 1.98 V | 1.946 V | 1.909 V | 1.96 V | 1.958 V | 1.826 V |
+| startup | at most 50 us | 20.06 us | 28.55 us | 26.96 us | 28.57 us | 21.33 us |
+| startup_peak | at most 1.98 V | 1.771 V | 1.798 V | 1.784 V | 1.843 V | 1.679 V |
+| startup_final | 1.62 to 1.98 V | 1.769 V | 1.798 V | 1.783 V | 1.843 V | 1.676 V |
+| enable_peak | at most 1.98 V | 1.771 V | 1.798 V | 1.784 V | 1.843 V | 1.68 V |
+| enable_vref_peak | at most 5 % | 0.002119 % | 0 % | 0.001226 % | 4.234e-05 % | 0.001405 % |
+| second_state_exit | 1.62 to 1.98 V | 1.771 V | 1.798 V | 1.784 V | 1.843 V | 1.679 V |
+| ota_headroom | at least 0.5 V | 1.359 V | 3.185 V | 1.136 V | 0.5893 V | 3.984 V |
+| atest_vref | at most 10 mV | 0.817 mV | 0.222 mV | 0.688 mV | 0.244 mV | 0.795 mV |
+| atest_pm | at least 45 deg | 67.81 deg | 68.11 deg | 76.67 deg | 57.21 deg | 78.74 deg |
+| modes_no_enable | 0 | 0 | 0 | 0 | 0 | 0 |
+| modes_word_taken | 0 | 0 | 0 | 0 | 0 | 0 |
+| function | 1.62 to 1.98 V | 1.832 V | 1.829 V | 1.815 V | 1.813 V | 1.831 V |
+| function_sink | 0.85 to 1.15 mA | 1.097 mA | 0.9213 mA | **0.8202 mA** | **1.198 mA** | **0.8405 mA** |
 | function_test_mode | 0 | 0 | 0 | 0 | 0 | 0 |
+| en_fall_vout | at least 1.62 V | **1.569 V** | 1.67 V | **1.6 V** | **1.353 V** | **1.566 V** |
+| en_fall_shunt | at most 10 uA | **531.1 uA** | **1007 uA** | **722 uA** | **903.8 uA** | **368 uA** |
+| en_fall_junction | at most 0.3 V | 0 V | 0 V | 0 V | 0 V | 0 V |
 
-The worst point of the trimmed sweep was at 5.5 V and no load at every crossing, at 125 C for ff_3v0_hot and ss_rclow_cold and at -40 C for the others. The trim codes were 10, 9, 9, 7 and 13.
+The worst point of the trimmed sweep was at 5.5 V and no load at every crossing, at 125 C for ff_3v0_hot and ss_rclow_cold and at -40 C for the others.
+
+An earlier run on commit 5a9c87d, before the loop repairs and before the core was drawn, read line_reg 1149 mV at ss_rclow_cold (the sweep landed on a false state of the core at 4.1 V), line_reg 16.06 mV at ff_rchigh_hot, and load_apply 1.5764 V at ff_3v0_hot, 1.5843 V at ss_3v0_hot and 1.5307 V at ff_rchigh_hot. The undervoltage mirror and the second cascode of the loop repairs brought the first four inside their limits.
 
 ## Misses
 
-- line_reg at ss_rclow_cold: the sweep landed in a second state of the core (VOUT down to 0.698 V against up to 1.847 V), so the figure is not a line change.
-- line_reg at ff_rchigh_hot: 16.06 mV. VOUT sits at 1.668 to 1.684 V there.
-- load_apply at ff_3v0_hot, ss_3v0_hot and ff_rchigh_hot: the dip on a 5 mA step in 1 us reaches 1.576, 1.584 and 1.531 V. Every crossing at 125 C misses, and the locked fast corner meets it by 0.6 mV.
-- function_sink at ss_3v0_hot, ss_rclow_cold and ff_rchigh_hot: the sink follows the res_high_po sheet and its temperature coefficient, which no length can hold inside the window (see the vdc_out notes).
+- op_vs_tran at ss_rclow_cold: the transient from rest (then with a 100 ns time step) threw the top of R to 220 V during the start-up kick, onto the false branch of the res_xhigh_po body, and settled at VOUT 0.973 V. The same deck with a 50 ns step starts normally and ends at 1.8631 V, equal to the operating point, so the bench now uses the start-up bench's step. Rerun with the new step on commit bf7e8eb, the row reads 0.0008 mV at ss_rclow_cold.
+- load_apply at ff_rchigh_hot: the dip on a 5 mA step in 1 us reaches 1.519 V. VOUT sits at 1.68 V there before the step, so it has the least room, and the pass device has the least drive. It is listed with load_apply_margin in signoff/pending.
+- function_sink at ss_3v0_hot, ss_rclow_cold and ff_rchigh_hot: the sink follows the res_high_po sheet and its temperature coefficient, which no length can hold inside the window (see the vdc_out notes). It is listed as sink_crossings.
+- en_fall_vout and en_fall_shunt at every crossing: the restart after a 300 ns EN low pulse, listed with the same rows at the locked corners. The shunt stays off while EN falls and the junction row is met everywhere.

@@ -50,3 +50,7 @@ The command bench benches/op_vs_tran.py runs the tester's trim search and the tr
 | fast | 125 C, 5.5 V, no load, code 10 | 1.8536003 V | 1.8536000 V | 0.0003 mV |
 
 The figures are from `signoff sim signoff/vdc.toml op_vs_tran --corner CORNER` (schematic), at tt on commit 9b68293 and at slow and fast on commit 98556f4, where the bench prints VOUT with seven decimals. The five crossings gave 0.0003 to 0.0024 mV (see the crossings notes).
+
+## Time step of the transient
+
+At the crossing of ss with low passives, the worst point sat at 125 C and 5.5 V, and the transient from rest then used a 100 ns maximum step. The start-up kick threw the top of R to 220 V in one step, past the zero of the res_xhigh_po body's voltage coefficient, and the macro settled at VOUT 0.973 V against 1.8631 V by op. With a 50 ns or 20 ns step the same deck starts normally and ends on the operating point. The bench now uses the start-up bench's step (20 ns, at most 50 ns), and the crossing reads 0.0008 mV. Note that a state like this one is a false solution of the resistor model, which no physical node of the core can reach, and that a coarse step can still find it.
