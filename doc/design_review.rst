@@ -169,8 +169,9 @@ only partial, the remaining figure is listed in ``signoff/pending``.
    * - 2
      - load_apply is met by 0.6 mV at fast, and misses at 3.0 V and 125 C.
      - serious
-     - Partly fixed by a 7/16-tail undervoltage dead zone. The dip is 1.630 V at tt, 1.631 V at
-       fast and 1.627 V at fast and 3.0 V, short of the 1.64 V aim.
+     - Partly fixed by a 7/16-tail undervoltage dead zone. In the CI run of commit adf270f the
+       dip is 1.6304 V at tt (the worst corner) and 1.6291 V at fast and 3.0 V, short of the
+       1.64 V aim, and 1.519 V at the crossing of ff with high passives.
      - ``load_step`` (rows ``load_apply`` and ``load_apply_hot``); ``load_apply_margin`` in
        ``signoff/pending``
    * - 3
@@ -209,8 +210,9 @@ only partial, the remaining figure is listed in ``signoff/pending``.
      - serious
      - The overload paths (ov_z, shunt_g, uv_m) and the amplifier's reference are held from EN low
        until the bias is ready again, so the shunt stays off while EN falls and during the pulse.
-       The restart after the pulse still sags VOUT to 1.610 V at tt and 3.0 V, peaks at up to
-       2.062 V and fires the shunt. VOUT is not discharged while disabled, on purpose.
+       The restart after the pulse still sags VOUT (1.463 V at slow and 3.0 V), peaks at up to
+       2.024 V and fires the shunt (CI run of commit adf270f). VOUT is not discharged while
+       disabled, on purpose.
      - ``en_fall`` at 3.0 and 5.5 V (rows ``en_fall_vout``, ``en_fall_shunt``,
        ``en_fall_peak``); the restart is listed in ``signoff/pending``
    * - 8
@@ -243,12 +245,13 @@ only partial, the remaining figure is listed in ``signoff/pending``.
    * - 12
      - load_apply misses at 3.0 V and 125 C (1.576 V at ff, 1.584 V at ss).
      - serious
-     - As case 2.
+     - As case 2. Both crossings now read 1.629 and 1.628 V.
      - row ``load_apply_hot`` (fast corner, 3.0 V)
    * - 13
      - Line reads 16.1 mV at ff with high passives.
      - minor
-     - The undervoltage mirror of case 1 and the second cascode of case 10.
+     - The undervoltage mirror of case 1 and the second cascode of case 10. The crossing now
+       reads 8.16 mV.
      - crossing record in ``doc/notes/crossings.md``
    * - 14
      - The test sink reads 0.820 to 1.198 mA at the crossings against 0.85 to 1.15 mA.
