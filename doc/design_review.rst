@@ -283,3 +283,9 @@ only partial, the remaining figure is listed in ``signoff/pending``.
      - minor
      - Tracks keep 2 um away and the bottom plate is reached through metal4.
      - DRC of ``signoff/vdc_core.toml``
+   * - 19
+     - At ss with low passives, 125 C and 5.5 V, the transient from rest of ``op_vs_tran`` (100 ns
+       step) lands on a false state of the resistor model, VOUT 0.973 V against 1.8631 V by op.
+     - minor
+     - The bench uses the start-up bench's step (at most 50 ns), which starts normally there.
+     - ``op_vs_tran`` at that crossing, 0.0008 mV
