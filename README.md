@@ -16,23 +16,23 @@ TEST_EN, TCK, TDI --> vdc_ctrl (1.8 V, powered from VOUT) --> 3 x vdc_ls --> SEL
 
 ## Results
 
-The table is from `.ci/run` on a clean clone of commit 7ee11d4 (2026-12-25), whose `signoff run signoff/vdc.toml` took 529 s and ended SIGNOFF OPEN. Every figure is tagged schematic, since nothing is drawn yet. The rows named `ref_drift` and `sheet_*` run on the per-corner netlists with the res_xhigh_po repair, and signoff prints them as plain "met". Each figure is the worst over the corners (tt, slow at 3.0 V and -40 C, fast at 5.5 V and 125 C), the supplies, loads and mismatch samples that the row names. The table was written by scripts/results_table.py from that run's build/signoff/vdc/spec/table.md.
+The table is from `.ci/run` on a clean clone of commit ddc7476 (2026-12-25), which took 1294 s in all and ended `signoff run signoff/vdc.toml` with SIGNOFF OPEN. The whole-macro benches simulate the drawn core's extracted netlist and every other block's schematic, so a figure tagged "on the schematic" carries the extracted core inside it. The rows named `ref_drift` and `sheet_*` run on the per-corner netlists with the res_xhigh_po repair, and signoff prints them as plain "met". Each figure is the worst over the corners (tt, slow at 3.0 V and -40 C, fast at 5.5 V and 125 C), the supplies, loads and mismatch samples that the row names. The table was written by scripts/results_table.py from that run's build/signoff/vdc/spec/table.md.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| vout_window | at least 1.62, at most 1.98 V | 1.8536 V | fast | met on the schematic |
-| vout_window_mismatch | at least 1.62, at most 1.98 V | 1.8885 V | tt sample 14 | met on the schematic |
-| ref_drift | at most 250 ppm/C | 148.11 ppm/C | fast | met |
-| line_reg | at most 15 mV | 13.518 mV | fast iload=0.001 | met on the schematic |
-| loop_pm | at least 45 deg | 59.483 deg | fast iload=0 | met on the schematic |
-| startup | at most 50 us | 31.837 us | slow iload=0.005 vdd=3.0 | met on the schematic |
-| iq | at most 60 uA | 50.566 uA | tt iload=0 temp=27 vdd=5.0 | met on the schematic |
-| atest_vref | at most 10 mV | 0.864 mV | fast | met on the schematic |
-| ref_drift_typical_supply | at most 120 ppm/C | 148.51 ppm/C | fast vdd=5.0 | missed (stretch) |
-| psrr_100k | at least 20 dB | -0.35864 dB | slow iload=0 | missed on the schematic (stretch) |
-| function_typical | at least 1.62, at most 1.98 V | 1.8031 V | tt | met on the schematic |
-| function | at least 1.62, at most 1.98 V | 1.8537 V | fast | met on the schematic |
-| atest_pm | at least 45 deg | 66.693 deg | tt | met on the schematic |
+| vout_window | at least 1.62, at most 1.98 V | 1.8393 V | fast | met on the schematic |
+| vout_window_mismatch | at least 1.62, at most 1.98 V | 1.8584 V | tt sample 12 | met on the schematic |
+| ref_drift | at most 250 ppm/C | 147.99 ppm/C | fast | met |
+| line_reg | at most 15 mV | 6.815 mV | fast iload=0.001 | met on the schematic |
+| loop_pm | at least 45 deg | 58.514 deg | fast iload=0 | met on the schematic |
+| startup | at most 50 us | 37.505 us | slow iload=0.005 vdd=3.0 | met on the schematic |
+| iq | at most 60 uA | 52.596 uA | tt iload=0 temp=27 vdd=5.0 | met on the schematic |
+| atest_vref | at most 10 mV | 0.865 mV | fast | met on the schematic |
+| ref_drift_typical_supply | at most 120 ppm/C | 148.4 ppm/C | fast vdd=5.0 | missed (stretch) |
+| psrr_100k | at least 20 dB | -0.38913 dB | slow iload=0 | missed on the schematic (stretch) |
+| function_typical | at least 1.62, at most 1.98 V | 1.8021 V | tt | met on the schematic |
+| function | at least 1.62, at most 1.98 V | 1.8394 V | fast | met on the schematic |
+| atest_pm | at least 45 deg | 66.985 deg | tt | met on the schematic |
 | model_agreement | at most 15 mV | none | | not measured |
 | logic_bench | at most 0 | none | | not measured |
 | logic_reset | at most 0 | none | | not measured |
@@ -42,19 +42,28 @@ The table is from `.ci/run` on a clean clone of commit 7ee11d4 (2026-12-25), who
 | sheet_tt | at least 1970, at most 2010 ohm/sq | 1990.1 ohm/sq | tt | met |
 | sheet_slow | at least 2690, at most 2746 ohm/sq | 2717.9 ohm/sq | slow | met |
 | sheet_fast | at least 1338, at most 1366 ohm/sq | 1350.8 ohm/sq | fast | met |
-| startup_peak | at most 1.98 V | 1.7988 V | slow iload=0 vdd=5.5 | met on the schematic |
-| startup_final | at least 1.62, at most 1.98 V | 1.7397 V | tt iload=0.005 vdd=3.0 | met on the schematic |
-| enable_peak | at most 1.98 V | 1.7988 V | slow vdd=5.5 | met on the schematic |
-| load_release | at most 1.98 V | 1.9217 V | fast | met on the schematic |
-| load_apply | at least 1.62 V | 1.6206 V | fast | met on the schematic |
+| startup_peak | at most 1.98 V | 1.7979 V | slow iload=0 vdd=5.5 | met on the schematic |
+| startup_final | at least 1.62, at most 1.98 V | 1.7396 V | tt iload=0.005 vdd=3.0 | met on the schematic |
+| enable_peak | at most 1.98 V | 1.7979 V | slow vdd=5.5 | met on the schematic |
+| load_release | at most 1.98 V | 1.9256 V | fast | met on the schematic |
+| load_apply | at least 1.62 V | 1.6304 V | tt | met on the schematic |
 | modes_no_enable | at most 0 | 0 | tt | met on the schematic |
 | modes_word_taken | at most 0 | 0 | tt | met on the schematic |
-| ota_headroom | at least 0.5 V | 0.59241 V | slow iload=0.005 | met on the schematic |
-| atest_vref_mismatch | at most 10 mV | 4.804 mV | tt sample 19 | met on the schematic |
-| function_sink | at least 0.85, at most 1.15 mA | 1.119 mA | fast | met on the schematic |
+| ota_headroom | at least 0.5 V | 0.59242 V | slow iload=0.005 | met on the schematic |
+| atest_vref_mismatch | at most 10 mV | 4.042 mV | tt sample 12 | met on the schematic |
+| function_sink | at least 0.85, at most 1.15 mA | 1.116 mA | fast | met on the schematic |
 | function_test_mode | at most 0 | 0 | tt | met on the schematic |
+| second_state_exit | at least 1.62, at most 1.98 V | 1.74 V | tt vdd=3.0 | met on the schematic |
+| enable_vref_peak | at most 5 % | 0.0024715 % | fast vdd=5.5 | met on the schematic |
+| op_vs_tran | at most 2 mV | 0.0028 mV | slow | met on the schematic |
+| line_reg_mismatch | at most 15 mV | 4.78 mV | tt iload=0.001 sample 5 | met on the schematic |
+| en_fall_vout | at least 1.62 V | 1.4628 V | slow vdd=3.0 | missed on the schematic |
+| en_fall_shunt | at most 10 uA | 1413.1 uA | tt vdd=5.5 | missed on the schematic |
+| en_fall_junction | at most 0.3 V | 0 V | tt vdd=3.0 | met on the schematic |
+| en_fall_peak | at most 1.98 V | 2.0241 V | tt vdd=5.5 | missed on the schematic |
+| load_apply_hot | at least 1.62 V | 1.6291 V | fast vdd=3.0 | met on the schematic |
 
-The rows with no figure wait for parts that are not built yet (the real-number model, the controller's testbenches and its flow). They are listed in signoff/pending with the two stretch rows that are missed. Note that load_apply meets its limit at the fast corner by only 0.6 mV.
+The rows with no figure wait for parts that are not built yet (the real-number model, the controller's testbenches and its flow). They are listed in signoff/pending with the two stretch rows that are missed and the three EN-falling rows that the restart after a short EN low pulse still misses. load_apply holds its limit with about 10 mV of margin at tt and at fast with 3.0 V, short of the 20 mV we aim for, and that is listed too.
 
 ## Ports
 
@@ -124,7 +133,13 @@ The core is drawn by layout/vdc_core.tcl, which `make layout` runs in Magic with
 
 `signoff run signoff/vdc_core.toml` checks the drawn core on its own (DRC in KLayout and Magic, LVS in netgen against ip/vdc_core.sp, and the drift row on signoff's own extraction). The build then stamps the extracted netlist for each corner (scripts/xhigh_repair.py), and the whole-macro configuration simulates that netlist in place of the schematic.
 
-CORE_RESULTS
+In the same CI run, `signoff run signoff/vdc_core.toml` ended SIGNOFF PASS: no DRC error in KLayout or Magic, 50 devices and 7 ports match in LVS, 817 fF of extracted wiring capacitance on a cell of 32,927 um2, and the planted layout fault caught by LVS. Its drift bench gave these figures on the extracted core, with the divider from its schematic, each res_xhigh_po restamped at every temperature (tag extracted).
+
+| Corner | I_ref at 27 C | VREF at 27 C | VREF, -40 to 125 C | Drift |
+|---|---|---|---|---|
+| tt, 5.0 V | 0.984 uA | 2.2305 V | 2.2290 to 2.2678 V | 105.6 ppm/C |
+| ss, 3.0 V | 0.847 uA | 2.2576 V | 2.2535 to 2.2993 V | 123.1 ppm/C |
+| ff, 5.5 V | 1.171 uA | 2.2118 V | 2.2118 to 2.2658 V | 148.0 ppm/C |
 
 ## Using it
 
@@ -137,7 +152,7 @@ The project needs ngspice 45, Yosys, Icarus Verilog, Magic, netgen, KLayout, Pyt
 | `make crossings` | runs each block's short benches once at five crossings of the ranges, outside CI (doc/notes/crossings.md) |
 | `make layout`, `make png` | draws the core into build/layout, and redraws doc/vdc_core_layout.png |
 
-`.ci/run` installs from Debian's packages whatever tool is missing, names what only the machine image provides, and then calls `make check`. CI_TIME `make models` writes the model headers that the block benches in benches/block include.
+`.ci/run` installs from Debian's packages whatever tool is missing, names what only the machine image provides, and then calls `make check`. The run of commit ddc7476 took 1294 s on this machine with nothing else running, 1248 s of it in the whole-macro sign-off. `make models` writes the model headers that the block benches in benches/block include.
 
 ## Layout of the repository
 
