@@ -93,7 +93,7 @@ A word is four bits on TDI, taken on rising TCK edges, key bit first. The word o
 | 1 | third | BUF_EN | test buffer drives ATEST |
 | 0 | last | SEL | VFB on ATEST (0 selects VREF) |
 
-For example, the tester reads VREF with 1, 0, 1, 0, reads VFB with 1, 0, 1, 1, switches on the sink alone with 1, 1, 0, 0 and turns everything off with 1, 0, 0, 0. ATEST settles into the tester's 1 MOhm and 50 pF within about 12 us of the buffer being enabled. The block bench benches/block/test_testbuf_settle.sp (schematic) puts it within 1 mV of VREF 5.9 us after the enable at tt, and copies of it with the slow (3.0 V, -40 C) and fast (5.5 V, 125 C) models, netlists, supply and temperature gave 11.7 us and 2.7 us. Switching from VREF to VFB takes 7.5, 12.5 and 4.2 us at tt, slow and fast.
+For example, the tester reads VREF with 1, 0, 1, 0, reads VFB with 1, 0, 1, 1, switches on the sink alone with 1, 1, 0, 0 and turns everything off with 1, 0, 0, 0. ATEST settles into the tester's 1 MOhm and 50 pF within about 12 us of the buffer being enabled. The block bench benches/block/test_testbuf_settle.sp (schematic) puts it within 1 mV of VREF 5.9 us after the enable at tt, and copies of it with the slow (3.0 V, -40 C) and fast (5.5 V, 125 C) models, netlists, supply and temperature gave 11.7 us and 2.7 us. Switching from VREF to VFB takes 7.5, 12.5 and 4.2 us at tt, slow and fast. These figures were first taken before the VFB switch's well moved to VDDH, and a rerun of the three copies on commit c19a3dd with the current test mux gave the same times.
 
 ## Reference core
 
