@@ -12,6 +12,10 @@ xload vout 0 iref sram_load
 xtester atest 0 tester
 .control
 dc vsup 3.0 5.5 0.05
+* table for the datasheet's line curve
+set wr_singlescale
+set wr_vecnames
+wrdata line_vout.txt v(vout)
 meas dc vout_max max v(vout)
 meas dc vout_min min v(vout)
 let dvout = (vout_max - vout_min) * 1000

@@ -13,6 +13,10 @@ xtester atest 0 tester
 .control
 * start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
 tran 10n 150u 0 20n uic
+* table for the datasheet's load-step curve
+set wr_singlescale
+set wr_vecnames
+wrdata load_step_wave.txt v(vout)
 meas tran vout_before avg v(vout) from=65u to=70u
 meas tran vout_min min v(vout) from=70u to=110u
 meas tran vout_max max v(vout) from=110u to=150u

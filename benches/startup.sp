@@ -13,6 +13,10 @@ xtester atest 0 tester
 .control
 * start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
 tran 20n 120u 0 50n uic
+* table for the datasheet's start-up curve
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vddh) v(vout)
 let vfinal = v(vout)[length(v(vout)) - 1]
 let outside = abs(v(vout) - vfinal) gt (0.02 * vfinal)
 let settle = vecmax(time * outside) * 1e6
