@@ -57,6 +57,8 @@ def read_corners(path):
 
 
 def read_metric(path, key, integer=False):
+    # A key can appear more than once (check_antennas runs again after each antenna
+    # repair). The last one is the final check, and json.loads keeps the last.
     try:
         metrics = json.loads(path.read_text())
     except OSError as error:

@@ -41,6 +41,10 @@ def test_known_figures(tmp_path):
     assert result["corners"][("slow", "hold")] == pytest.approx(0.7456, abs=1e-9)
 
 
+def test_last_of_repeated_route_keys_counts(tmp_path):
+    assert flow.figures(work_folder(tmp_path, route="repaired"))["route_violations"] == 1
+
+
 # corner choice
 
 def test_slow_corner_worse_on_both_checks(tmp_path):
