@@ -1,5 +1,6 @@
 # ISSEL-VDC build, tests and sign-off
 
+SHELL := /bin/bash
 PYTHON ?= python3
 CORNER_CELLS := vdc_refdiv
 CORNERS := tt slow fast
@@ -8,7 +9,7 @@ CORNER_NETLISTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CORNER_CELLS),bu
 CORE_NETLISTS := $(foreach corner,$(CORNERS),build/$(corner)/vdc_core.sp)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout png models function test signoff check clean crossings
+.PHONY: all build layout png models function test signoff check clean crossings sweeps plots
 
 all: build
 
@@ -76,6 +77,29 @@ crossings: build
 		done; done ) & \
 	done; wait
 	grep -h "^row " build/crossings/*.log | sort > build/crossings/rows.txt
+
+# sweeps longer than CI allows, for the datasheet (doc/sweeps.md), two lanes of one ngspice each
+SWEEPS := benches/sweeps/sweeps.toml
+SWEEP_LANE_A := "load_edges tt tedge=1n,10n,100n,300n,1u,3u" "load_edges slow tedge=100n,300n,1u,3u" \
+	"load_edges fast tedge=100n,300n,1u,3u" "load_edges tt tedge=10n,100n cextra=200p,800p,1.6n" "noise tt,slow,fast"
+SWEEP_LANE_B := "ramps tt,slow,fast tramp=100u,1m" "temp_fine tt,slow,fast"
+
+sweeps: build
+	mkdir -p build/sweeps
+	for lane in 'A' 'B'; do \
+		if [ $$lane = A ]; then set -- $(SWEEP_LANE_A); else set -- $(SWEEP_LANE_B); fi; \
+		( for job in "$$@"; do \
+			set -- $$job; bench=$$1; corners=$$2; shift 2; \
+			out=build/sweeps/$$bench.$$(echo $$corners "$$@" | tr ' ,=' '._-'); \
+			signoff sim $(SWEEPS) $$bench --corner $$corners $${@/#/--at } -j 1 --out $$out > $$out.log 2>&1; \
+			echo "$$bench $$corners $$*: exit $$?"; \
+		done ) & \
+	done; wait
+
+# the datasheet's curves from a sign-off run (RUN) and a sweeps run (SWEEP_RUN)
+RUN ?= build/signoff/vdc
+plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) --sweeps build/sweeps/temp_fine.tt_slow_fast
 
 # what CI runs
 check: test signoff

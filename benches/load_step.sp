@@ -12,17 +12,21 @@ xload vout 0 iref sram_load
 xtester atest 0 tester
 .control
 * start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
-tran 10n 150u 0 20n uic
+* The boost paths fire and release within tens of ns as the load comes on. A 20 ns step read the
+* dip at tt 25 mV shallower than 2 ns, and 2 ns agrees with 0.5 ns within a millivolt.
+tran 2n 150u 0 2n uic
 * table for the datasheet's load-step curve
 set wr_singlescale
 set wr_vecnames
 wrdata load_step_wave.txt v(vout)
 meas tran vout_before avg v(vout) from=65u to=70u
 meas tran vout_min min v(vout) from=70u to=110u
+meas tran vout_apply_max max v(vout) from=70u to=110u
 meas tran vout_max max v(vout) from=110u to=150u
 meas tran vout_after avg v(vout) from=145u to=150u
 echo "vout_min = $&vout_min"
 echo "vout_max = $&vout_max"
+echo "vout_apply_max = $&vout_apply_max"
 echo "vout_before = $&vout_before"
 echo "vout_after = $&vout_after"
 .endc

@@ -123,7 +123,7 @@ def vout_supply(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         table = columns(folder(run, "line", f"{corner}_iload_0.001") / "line_vout.txt")
-        supply = table.get("v-sweep") or table.get("v(v-sweep)") or next(iter(table.values()))
+        supply = table["v-sweep"]
         axes.plot(supply, table["v(vout)"], color=COLOURS[corner], label=LABELS[corner].split(",")[0])
     axes.set_xlabel("VDDH (V)")
     axes.set_ylabel("VOUT (V)")
@@ -182,12 +182,15 @@ def loop_gain(run, out):
 
 
 def main(argv=None):
+    global CORNERS
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", help="a sign-off run's folder, such as build/signoff/vdc")
     parser.add_argument("--sweeps", default=None, help="folder of a `make sweeps` run")
     parser.add_argument("--out", default="doc/datasheet")
+    parser.add_argument("--corners", default="tt,slow,fast", help="corners to draw, with commas")
     args = parser.parse_args(argv)
     Path(args.out).mkdir(parents=True, exist_ok=True)
+    CORNERS = tuple(args.corners.split(","))
     try:
         vref_temperature(args.run, args.out)
         vout_temperature(args.run, args.sweeps, args.out)

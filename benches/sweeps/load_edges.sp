@@ -18,13 +18,15 @@ xtester atest 0 tester
 xextra vout 0 sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
 .control
 * start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
-tran 5n 150u 0 5n uic
+tran 2n 150u 0 2n uic
 meas tran vout_before avg v(vout) from=65u to=70u
 meas tran vout_min min v(vout) from=70u to=110u
+meas tran vout_apply_max max v(vout) from=70u to=110u
 meas tran vout_max max v(vout) from=110u to=150u
 meas tran vout_after avg v(vout) from=145u to=150u
 echo "vout_min = $&vout_min"
 echo "vout_max = $&vout_max"
+echo "vout_apply_max = $&vout_apply_max"
 echo "vout_before = $&vout_before"
 echo "vout_after = $&vout_after"
 .endc
