@@ -28,7 +28,7 @@ DROPOUT_LOAD_A = 0.005
 DROPOUT_VREFD = 2.4
 DROPOUT_CODE = 15
 BUFFER_VFB = 1.45
-COMPARE_TEMPS_C = (-40.0, -20.0, 0.0, 27.0, 50.0, 75.0, 100.0, 125.0)
+COMPARE_TEMPS_C = CORE_TEMPS_C
 GRID_SUPPLIES = tuple(3.0 + 0.25 * step for step in range(11))
 GRID_TEMPS_C = tuple(-40.0 + 5.0 * step for step in range(34))
 GRID_LOADS_A = tuple(0.0005 * step for step in range(11))
@@ -100,12 +100,11 @@ def fit_loop(points):
         row = [1.0 if temp == other else 0.0 for other in temps]
         design.append(row + [vdd - LINE_VDD, load])
         values.append(offset)
+    if len(temps) < 3:
+        raise vdcsim.BenchError("the loop offset needs three temperatures or more")
     solution = least_squares(design, values)
     offsets = list(zip(temps, solution[:len(temps)]))
-    order = min(2, len(temps) - 1)
-    if order < 2:
-        raise vdcsim.BenchError("the loop offset needs three temperatures or more")
-    constant, tc1, tc2 = fit_temperature(offsets, order)
+    constant, tc1, tc2 = fit_temperature(offsets)
     return {"offset_27": constant, "offset_tc1": tc1, "offset_tc2": tc2,
             "line_gain": solution[-2], "load_gain": solution[-1]}, offsets
 
@@ -216,22 +215,22 @@ def run_model(binary, params_path, points, name):
 
 # block runs
 
-def trim_sources(code, prefix="t"):
-    """Tap-select levels of a code as VDDH-referred sources, true and complement for each bit."""
+def trim_sources(code):
+    """Tap-select levels of a code as sources of VDDH, true and complement for each bit."""
     lines = []
     for bit in range(4):
         level = (code >> bit) & 1
-        lines.append(f"e{prefix}{bit} {prefix}{bit} 0 vddh 0 {level}")
-        lines.append(f"e{prefix}{bit}b {prefix}{bit}b 0 vddh 0 {1 - level}")
+        lines.append(f"et{bit} t{bit} 0 vddh 0 {level}")
+        lines.append(f"et{bit}b t{bit}b 0 vddh 0 {1 - level}")
     return "\n".join(lines)
 
 
-def alter_trim(code, prefix="t"):
+def alter_trim(code):
     lines = []
     for bit in range(4):
         level = (code >> bit) & 1
-        lines.append(f"alter @e{prefix}{bit}[gain] = {level}")
-        lines.append(f"alter @e{prefix}{bit}b[gain] = {1 - level}")
+        lines.append(f"alter @et{bit}[gain] = {level}")
+        lines.append(f"alter @et{bit}b[gain] = {1 - level}")
     return "\n".join(lines)
 
 
@@ -396,7 +395,7 @@ def buffer_run(corner):
     return {name: figures[name][-1] for name in names}
 
 
-def transistor_vout(corner, code):
+def transistor_vout(corner, code, core_vref):
     """VOUT of the whole macro at the corner's supply, no load, at each comparison temperature."""
     values = {}
     for temp_c in COMPARE_TEMPS_C:
@@ -404,6 +403,10 @@ def transistor_vout(corner, code):
         text = vdcsim.deck(corner, f"macro VOUT at {temp_c:g} C", corner.netlist_at(temp_c), temp_c,
                            vdcsim.macro(f"{corner.vdd}", code), "\n".join(lines))
         figures = vdcsim.run(corner, name_at("macro", temp_c), text, ["macro_vout", "macro_vref"])
+        vref = figures["macro_vref"][-1]
+        if abs(vref - core_vref[temp_c]) > VREF_AGREEMENT_V:
+            raise vdcsim.BenchError(f"macro at {temp_c:g} C: VREF {vref:.4f} V against {core_vref[temp_c]:.4f} V "
+                                    f"from the core run, a false operating point")
         values[temp_c] = figures["macro_vout"][-1]
     return values
 
@@ -440,7 +443,7 @@ def main():
         params = fit_params(core, divider, loop, dropout, sink, buffer)
 
         code, table = vout_trim.trim_search(corner)
-        transistors = transistor_vout(corner, code)
+        transistors = transistor_vout(corner, code, core_vref)
 
         params_path = corner.folder / "vdc_params.txt"
         write_params(params_path, params)
@@ -463,8 +466,9 @@ def main():
 
     for name in PARAM_NAMES:
         print(f"# {name} {params[name]:.6e}")
+    vref_fit = [params["vref_27"], params["vref_tc1"], params["vref_tc2"]]
     for temp, vref, vrefd in core:
-        print(f"# core {temp:g} C: VREF {vref:.5f} V (fit {polynomial([params['vref_27'], params['vref_tc1'], params['vref_tc2']], temp):.5f}), VREFD {vrefd:.5f} V")
+        print(f"# core {temp:g} C: VREF {vref:.5f} V (fit {polynomial(vref_fit, temp):.5f}), VREFD {vrefd:.5f} V")
     print(f"# transistor trim code {code} ({table[code]:.5f} V), model trim code {model_code} ({model_table[model_code]:.5f} V)")
     for temp in COMPARE_TEMPS_C:
         print(f"# {temp:g} C, {corner.vdd:g} V, no load: model {model[temp]:.5f} V, transistors {transistors[temp]:.5f} V, "
