@@ -1,9 +1,7 @@
-// Real-number model of the ISSEL-VDC macro: VOUT, VREF, VFB and ATEST against supply,
-// temperature, load, trim code and the test-mode controls. The outputs follow the inputs at
-// once, with no settling. The parameters default to the tt corner, and +vdc_params=FILE
-// replaces every one of them from a file of "name value" lines that benches/model.py writes.
-// An unknown EN or TRIM sets every output to 0.0, and an unknown SEL, BUF_EN or SINK_EN sets
-// the outputs that it reaches to 0.0, so that a check on them fails.
+// Real-number model of the ISSEL-VDC macro. VOUT, VREF, VFB and ATEST follow supply,
+// temperature, load, trim code and the test-mode controls at once, with no settling.
+// The parameters default to the tt corner, and +vdc_params=FILE replaces all of them.
+// An unknown control sets the outputs that it reaches to 0.0, so that a check on them fails.
 
 module vdc_model (
     input  real        vddh,     // pad supply, V
@@ -32,26 +30,40 @@ module vdc_model (
     real tap_ratio [16];
     bit loaded = 0;
 
-    // Built-in tt parameters. These are the design values (VREF and VREFD/VREF from the
-    // core's tt figures, tap ratios (68 - code)/72 from the divider's unit count) until the
-    // model bench's tt run replaces them.
+    // Built-in tt parameters, from the model bench's tt run on commit 435cfe9 (tag model). Its
+    // core runs simulate the extracted core, and its other block runs the schematics.
     initial begin
         string path;
-        vref_27 = 2.2305;
-        vref_tc1 = 0.0;
-        vref_tc2 = 0.0;
-        refdiv_ratio = 0.65;
-        offset_27 = 0.0;
-        offset_tc1 = 0.0;
-        offset_tc2 = 0.0;
-        line_gain = 0.0;
-        load_gain = 0.0;
-        ron = 10.0;
-        sink_27 = 1.0e-3;
-        sink_tc1 = 0.0;
-        buffer_offset_vref = 0.0;
-        buffer_offset_vfb = 0.0;
-        for (int code = 0; code < 16; code++) tap_ratio[code] = (68.0 - code) / 72.0;
+        vref_27 = 2.230066461e+00;
+        vref_tc1 = -1.699941787e-04;
+        vref_tc2 = 5.585191416e-06;
+        refdiv_ratio = 6.501670000e-01;
+        offset_27 = 9.160579710e-04;
+        offset_tc1 = 1.019500457e-05;
+        offset_tc2 = 1.098385623e-07;
+        line_gain = 1.089119287e-03;
+        load_gain = -1.308082497e-01;
+        ron = 4.586120000e+00;
+        sink_27 = 9.237158085e-04;
+        sink_tc1 = -5.301724348e-07;
+        buffer_offset_vref = 3.807590000e-04;
+        buffer_offset_vfb = 4.588350000e-04;
+        tap_ratio[0] = 0.944445;
+        tap_ratio[1] = 0.930556;
+        tap_ratio[2] = 0.916667;
+        tap_ratio[3] = 0.902779;
+        tap_ratio[4] = 0.888890;
+        tap_ratio[5] = 0.875001;
+        tap_ratio[6] = 0.861112;
+        tap_ratio[7] = 0.847224;
+        tap_ratio[8] = 0.833335;
+        tap_ratio[9] = 0.819446;
+        tap_ratio[10] = 0.805557;
+        tap_ratio[11] = 0.791668;
+        tap_ratio[12] = 0.777779;
+        tap_ratio[13] = 0.763890;
+        tap_ratio[14] = 0.750002;
+        tap_ratio[15] = 0.736113;
         if ($value$plusargs("vdc_params=%s", path)) read_params(path);
         loaded = 1;
     end
