@@ -160,6 +160,7 @@ The project needs ngspice 45, Yosys, Icarus Verilog, Magic, netgen, KLayout, Pyt
 |---|---|
 | ip | one SPICE subcircuit per block, and the top cell vdc.sp |
 | rtl | the test-mode controller |
+| model | the real-number SystemVerilog model of the macro (doc/notes/vdc_model.md) |
 | layout | the Magic script that draws the core |
 | benches | top-level benches, one per figure, and the Python that writes the command benches |
 | benches/block | block benches, run by hand from their folder |
