@@ -80,9 +80,9 @@ crossings: build
 
 # sweeps longer than CI allows, for the datasheet (doc/sweeps.md), two lanes of one ngspice each
 SWEEPS := benches/sweeps/sweeps.toml
-SWEEP_LANE_A := "load_edges tt tedge=1n,10n,100n,300n,1u,3u" "load_edges slow tedge=100n,300n,1u,3u" \
-	"load_edges fast tedge=100n,300n,1u,3u" "load_edges tt tedge=10n,100n cextra=200p,800p,1.6n" "noise tt,slow,fast"
-SWEEP_LANE_B := "ramps tt,slow,fast tramp=100u,1m" "temp_fine tt,slow,fast"
+SWEEP_LANE_A := "load_edges tt tedge=1n,10n,100n,1u" "load_edges slow,fast tedge=100n,1u" \
+	"load_edges tt tedge=10n cextra=200p,1.6n"
+SWEEP_LANE_B := "noise tt,slow,fast" "ramps tt,slow,fast tramp=100u,1m" "temp_fine tt,slow,fast"
 
 sweeps: build
 	mkdir -p build/sweeps

@@ -143,7 +143,7 @@ In the same CI run, `signoff run signoff/vdc_core.toml` ended SIGNOFF PASS: no D
 
 ## Using it
 
-The project needs ngspice 45, Yosys, Icarus Verilog, Magic, netgen, KLayout, Python 3 with pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool, which judges the figures against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which CI prints on every run.
+The project needs ngspice 45, Yosys, Icarus Verilog, Magic, netgen, KLayout, Python 3 with pytest (and matplotlib for `make plots`), the SKY130 PDK under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME (for the controller's flow), and `signoff`, the project's sign-off tool, which judges the figures against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which CI prints on every run.
 
 | Command | What it does |
 |---|---|
@@ -151,6 +151,8 @@ The project needs ngspice 45, Yosys, Icarus Verilog, Magic, netgen, KLayout, Pyt
 | `make check` | builds, runs the unit tests, then `signoff run` on signoff/vdc_core.toml (the drawn core) and signoff/vdc.toml (the whole macro) over every row and corner |
 | `make crossings` | runs each block's short benches once at five crossings of the ranges, outside CI (doc/notes/crossings.md) |
 | `make layout`, `make png` | draws the core into build/layout, and redraws doc/vdc_core_layout.png |
+| `make sweeps` | runs the sweeps that are too long for CI (load edges and decoupling, slow supply ramps, 5 C temperature steps, output noise) into build/sweeps, outside CI (doc/sweeps.md) |
+| `make plots` | draws the datasheet's curves into doc/datasheet from a sign-off run (RUN, by default build/signoff/vdc) and the sweeps |
 
 `.ci/run` installs from Debian's packages whatever tool is missing, names what only the machine image provides, and then calls `make check`. The run of commit ddc7476 took 1294 s on this machine with nothing else running, 1248 s of it in the whole-macro sign-off. `make models` writes the model headers that the block benches in benches/block include.
 
@@ -160,12 +162,15 @@ The project needs ngspice 45, Yosys, Icarus Verilog, Magic, netgen, KLayout, Pyt
 |---|---|
 | ip | one SPICE subcircuit per block, and the top cell vdc.sp |
 | rtl | the test-mode controller |
+| flow | the controller through the stock OpenROAD flow: run.sh, config.mk, the SDC and a per-corner slack report (doc/notes/vdc_ctrl_flow.md) |
 | model | the real-number SystemVerilog model of the macro (doc/notes/vdc_model.md) |
 | layout | the Magic script that draws the core |
 | benches | top-level benches, one per figure, and the Python that writes the command benches |
 | benches/block | block benches, run by hand from their folder |
+| benches/logic | the controller's testbench around the model and its reset test (doc/notes/vdc_ctrl_bench.md) |
+| benches/sweeps | sweeps longer than CI allows, for the datasheet (doc/sweeps.md) |
 | benches/crossings | the configuration of the range crossings |
-| scripts | controller synthesis, res_xhigh_po length repair, the divider generator, model headers, the layout picture, the README's results table |
+| scripts | controller synthesis, res_xhigh_po length repair, the divider generator, model headers, the layout picture, the results tables of the README and the datasheet, the datasheet's curves |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the design review and the design notes of each block |
+| doc | the datasheet, the design review, the sweeps' results and the design notes of each block |
 | tests | unit tests of the scripts that compute figures, their inputs in tests/cases, and the planted faults in tests/cases/faults |
