@@ -1,15 +1,16 @@
-* SRAM load stepped 0 to 5 mA and back with edges of {tedge}, {cextra} of decoupling beside the 200 pF, trim code 8
+* SRAM load stepped 0 to {istep} and back with edges of {tedge}, {cextra} of decoupling beside the 200 pF, trim code 8
 .include ip/vdc.sp
 .include benches/lib/loads.sp
 .param tedge = 1u
 .param cextra = 1p
+.param istep = 5m
 vsup vddh 0 pwl(0 0 10u {vdd})
 xdut vddh 0 vddh 0 0 0 vddh test_en tck tdi vout atest vdc
 rtesten test_en 0 50
 rtck tck 0 50
 rtdi tdi 0 50
 vbias vbias 0 5
-iload vbias iref pwl(0 0 70u 0 {70u + tedge} 5m 110u 5m {110u + tedge} 0)
+iload vbias iref pwl(0 0 70u 0 {70u + tedge} {istep} 110u {istep} {110u + tedge} 0)
 xload vout 0 iref sram_load
 xtester atest 0 tester
 

@@ -71,7 +71,7 @@ VOUT over VDDH at 1 mA with trim code 8 (the line regulation bench).
 
 ![Start-up](datasheet/startup.png)
 
-VOUT as VDDH ramps from 0 V in 10 us, with EN tied to VDDH and no load. The current generator starts near 2 V of VDDH, and the loop takes over a few microseconds later.
+VOUT as VDDH ramps from 0 V to 3.0 V (solid) and to 5.5 V (dashed) in 10 us, with EN tied to VDDH and no load. The times to come within 2 % of the final value are in the table (row startup), and slower ramps are in doc/sweeps.md.
 
 ![Load step](datasheet/load_step.png)
 
@@ -80,6 +80,12 @@ VOUT as 5 mA is applied over 1 us at 70 us and removed over 1 us at 110 us, with
 ![Loop gain](datasheet/loop_gain.png)
 
 Loop gain at the feedback node by Tian's double injection, at tt with no load and with 5 mA.
+
+## Enable
+
+EN high turns the converter on, and VOUT comes up as in the start-up curve once the core and the bias are ready. EN low turns off the pass device, the bias and the overload paths, and clears the controller. VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF with no load) and through the load, so the SRAM is never dumped through a switch. An SRAM that must lose its contents on disable needs a discharge of its own.
+
+The restart after a short EN low pulse is not clean. After 300 ns low with no load, VOUT dips and overshoots as the amplifier restarts, and the overvoltage shunt fires (rows en_fall_vout, en_fall_peak and en_fall_shunt in the table, listed in signoff/pending). Keep EN static while the SRAM holds data, or keep it low until VOUT has decayed. Raising EN at a steady supply with VOUT at 0 V is clean at every corner (row enable_peak).
 
 ## Trim procedure
 
@@ -132,7 +138,13 @@ The loop's unity-gain frequency is about 70 kHz, so a fast load step is first ca
 
 The noise of VREF and VOUT was estimated with `.noise` from 10 Hz to 100 kHz on the transistor netlist at each corner, with trim code 8 and no load (`make sweeps`, benches/sweeps/noise.py, run @@SWEEP_COMMIT@@). ngspice gives no thermal noise to the res_xhigh_po bodies, because the PDK models them as behavioural resistors. We added it by hand: for each body, an AC current across it gives its transfer impedance to VREF and to VOUT, and 4kT/R times its square is added to the spectrum. The beta-multiplier's resistor dominates this part at VREF, and the reference divider's two legs at VOUT. The figures are an estimate, and the controller, idle in normal operation, adds nothing.
 
-@@NOISE@@
+| Corner | VREF, ngspice | VREF, res_xhigh_po added | VREF total | VOUT, ngspice | VOUT, res_xhigh_po added | VOUT total | VOUT density at 1 kHz |
+|---|---|---|---|---|---|---|---|
+| tt, 5.0 V, 27 C | 112 uV | 50 uV | 123 uV | 244 uV | 73 uV | 254 uV | 1.94 uV/rtHz |
+| slow, 3.0 V, -40 C | 98 uV | 48 uV | 109 uV | 183 uV | 63 uV | 194 uV | 1.50 uV/rtHz |
+| fast, 5.5 V, 125 C | 147 uV | 60 uV | 159 uV | 336 uV | 85 uV | 346 uV | 2.68 uV/rtHz |
+
+All figures are rms over 10 Hz to 100 kHz, and the parts add in power. At tt the VOUT density falls from about 14 uV/rtHz at 10 Hz to 0.5 uV/rtHz at 100 kHz, and the decades from 10 Hz to 1 kHz, 1 to 10 kHz and 10 to 100 kHz give 112, 108 and 188 uV rms of the ngspice part. An SRAM sees at most about 0.35 mV rms, far below the window's margin.
 
 ## Sweeps beyond CI
 
