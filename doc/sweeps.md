@@ -17,6 +17,18 @@ benches/sweeps/ramps.sp ramps VDDH from 0 V to the corner's supply in 100 us and
 
 VOUT stays in the window on every ramp. While VDDH still rises, VOUT sits above its final value, by about 90 mV at 50 mV/us (tt and fast, 100 us ramps) and 9 to 10 mV at 5 mV/us (1 ms ramps), because the pass gate lags the supply. On the 1 ms ramps VOUT comes within 2 % of its final value once VDDH reaches about 2.3 V at tt and 2.5 V at slow and fast.
 
+## Temperature in 5 C steps
+
+benches/sweeps/temp_fine.py repeats the trim bench with 34 temperatures in place of three: the code is chosen at 27 C and 4.0 V with no load, and VOUT is then taken at every 5 C from -40 to 125 C, at 3.0, 4.0 and 5.5 V and the corner's own supply, with 0 and 5 mA. Run on commit ae63afa.
+
+| Corner | Trim code | VOUT lowest | VOUT highest | The model's grid, same corner |
+|---|---|---|---|---|
+| tt | 10 | 1.7984 V | 1.8378 V | 1.7980 to 1.8355 V |
+| slow | 9 | 1.7879 V | 1.8284 V | 1.7874 to 1.8278 V |
+| fast | 10 | 1.7844 V | 1.8393 V | 1.7835 to 1.8363 V |
+
+Every point lies in the 1.62 to 1.98 V window. The last column is the model's own grid (0.25 V, 5 C and 0.5 mA steps, tag model) from the model bench's runs in doc/notes/vdc_model.md, whose ends lie within 3 mV of the transistors' (the grid covers more supplies and loads, so the two sets of points are not the same).
+
 ## Output noise
 
 benches/sweeps/noise.py runs `.noise` from 10 Hz to 100 kHz for VOUT and VREF at trim code 8 with no load, and adds the thermal noise of the three res_xhigh_po bodies (the core's R and the reference divider's two legs) by hand, since ngspice gives them none. Run on commit ae63afa.
