@@ -75,7 +75,10 @@ def columns(path):
     return {name: [row[index] for row in values] for index, name in enumerate(header)}
 
 
-def finish(figure, axes, out, name, title):
+def finish(figure, axes, out, name, title, xlabel, ylabel, legend_size=8, legend_columns=1):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(fontsize=legend_size, ncol=legend_columns)
     if title:
         axes.set_title(title, fontsize=10)
     axes.grid(True, alpha=0.3)
@@ -91,10 +94,8 @@ def vref_temperature(run, out):
     for corner in CORNERS:
         points = comment_points(command_log(run, "drift", corner), VREF_LINE, f"drift {corner}")
         axes.plot([p[0] for p in points], [p[1] for p in points], "o-", color=COLOURS[corner], label=LABELS[corner])
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("VREF (V)")
-    axes.legend(fontsize=8)
-    finish(figure, axes, out, "vref_temperature.png", "VREF against temperature, untrimmed (extracted core)")
+    finish(figure, axes, out, "vref_temperature.png", "VREF against temperature, untrimmed (extracted core)",
+           "temperature (C)", "VREF (V)", 8)
 
 
 def vout_temperature(run, sweeps, out):
@@ -113,10 +114,8 @@ def vout_temperature(run, sweeps, out):
                 line = sorted((p[0], p[3]) for p in fine if p[1] == supply and p[2] == load)
                 axes.plot(*zip(*line), "-" if load == 0 else "--", color=COLOURS[corner], linewidth=1)
     axes.axhspan(1.62, 1.98, color="0.9", zorder=0)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("VOUT (V)")
-    axes.legend(fontsize=7, ncol=2)
-    finish(figure, axes, out, "vout_temperature.png", "Trimmed VOUT against temperature (trim at 27 C, 4.0 V)")
+    finish(figure, axes, out, "vout_temperature.png", "Trimmed VOUT against temperature (trim at 27 C, 4.0 V)",
+           "temperature (C)", "VOUT (V)", 7, 2)
 
 
 def vout_supply(run, out):
@@ -125,10 +124,8 @@ def vout_supply(run, out):
         table = columns(folder(run, "line", f"{corner}_iload_0.001") / "line_vout.txt")
         supply = table["v-sweep"]
         axes.plot(supply, table["v(vout)"], color=COLOURS[corner], label=LABELS[corner].split(",")[0])
-    axes.set_xlabel("VDDH (V)")
-    axes.set_ylabel("VOUT (V)")
-    axes.legend(fontsize=8)
-    finish(figure, axes, out, "vout_supply.png", "VOUT against VDDH at 1 mA, trim code 8 (schematic, extracted core)")
+    finish(figure, axes, out, "vout_supply.png", "VOUT against VDDH at 1 mA, trim code 8 (schematic, extracted core)",
+           "VDDH (V)", "VOUT (V)", 8)
 
 
 def startup(run, out):
@@ -139,10 +136,8 @@ def startup(run, out):
             time_us = [t * 1e6 for t in table["time"]]
             axes.plot(time_us, table["v(vout)"], color=COLOURS[corner], linestyle="-" if supply == "3.0" else "--",
                       label=f"{corner}, VDDH to {supply} V")
-    axes.set_xlabel("time (us), VDDH ramps from 0 over the first 10 us")
-    axes.set_ylabel("VOUT (V)")
-    axes.legend(fontsize=7, ncol=2)
-    finish(figure, axes, out, "startup.png", "Start-up from a 10 us supply ramp, no load")
+    finish(figure, axes, out, "startup.png", "Start-up from a 10 us supply ramp, no load",
+           "time (us), VDDH ramps from 0 over the first 10 us", "VOUT (V)", 7, 2)
 
 
 def load_step(run, out):
@@ -152,10 +147,8 @@ def load_step(run, out):
         chosen = [(t * 1e6, v) for t, v in zip(table["time"], table["v(vout)"]) if 60e-6 <= t <= 150e-6]
         axes.plot(*zip(*chosen), color=COLOURS[corner], label=LABELS[corner])
     axes.axhline(1.62, color="0.5", linewidth=0.8)
-    axes.set_xlabel("time (us), 0 to 5 mA at 70 us and back at 110 us, 1 us edges")
-    axes.set_ylabel("VOUT (V)")
-    axes.legend(fontsize=8)
-    finish(figure, axes, out, "load_step.png", "Load step, trim code 8, 200 pF")
+    finish(figure, axes, out, "load_step.png", "Load step, trim code 8, 200 pF",
+           "time (us), 0 to 5 mA at 70 us and back at 110 us, 1 us edges", "VOUT (V)", 8)
 
 
 def loop_gain(run, out):
@@ -175,10 +168,7 @@ def loop_gain(run, out):
     gain_axes.set_ylabel("loop gain (dB)")
     gain_axes.legend(fontsize=8)
     gain_axes.grid(True, alpha=0.3)
-    phase_axes.set_ylabel("phase (deg)")
-    phase_axes.set_xlabel("frequency (Hz)")
-    phase_axes.legend(fontsize=8)
-    finish(figure, phase_axes, out, "loop_gain.png", "")
+    finish(figure, phase_axes, out, "loop_gain.png", "", "frequency (Hz)", "phase (deg)")
 
 
 def main(argv=None):

@@ -119,12 +119,12 @@ TEST_EN must also be low whenever EN is low.
 
 | Measurement | Word (first bit first) | ATEST | Settling into 1 MOhm and 50 pF |
 |---|---|---|---|
-| VREF | 1, 0, 1, 0 | VREF, about 2.23 V | within 1 mV in @@SETTLE_VREF@@ after the word |
-| VFB | 1, 0, 1, 1 | VFB, about 1.45 V | within 1 mV in @@SETTLE_VFB@@ after switching from VREF |
-| sink check | 1, 1, 0, 0 | high impedance | VOUT settles within 25 us |
+| VREF | 1, 0, 1, 0 | VREF, about 2.23 V | within 1 mV 5.9 us after the word at tt, 11.7 us at slow, 2.7 us at fast |
+| VFB | 1, 0, 1, 1 | VFB, about 1.45 V | within 1 mV 7.5, 12.5 and 4.2 us after switching from VREF |
+| sink check | 1, 1, 0, 0 | high impedance | VOUT and the VDDH current settle within 25 us |
 | all off | 1, 0, 0, 0 | high impedance | |
 
-For example, to read VREF the tester drives TDI to 1 and gives one TCK pulse, then 0, 1 and 0 with a pulse each. After the fourth pulse BUF_EN is high and SEL is low, and ATEST follows VREF. ATEST reads VREF within 10 mV of the internal node at every corner and over the 20-sample mismatch run (rows atest_vref and atest_vref_mismatch). VFB, divided back by the tap ratio, gives VOUT as the loop sees it.
+The settling times come from the block bench benches/block/test_testbuf_settle.sp and its copies with the slow and fast models, supplies and temperatures (schematic, rerun on commit c19a3dd), and the tester should allow 15 us. For example, to read VREF the tester drives TDI to 1 and gives one TCK pulse, then 0, 1 and 0 with a pulse each. After the fourth pulse BUF_EN is high and SEL is low, and ATEST follows VREF. ATEST reads VREF within 10 mV of the internal node at every corner and over the 20-sample mismatch run (rows atest_vref and atest_vref_mismatch). VFB, divided back by the tap ratio, gives VOUT as the loop sees it.
 
 The sink check compares VOUT and the VDDH current with the sink off and on. The sink draws @@SINK_RANGE@@ over the three corners (row function_sink), and VOUT falls by @@SINK_STEP@@ at tt, which is the load regulation of 1 mA. At the range crossings the sink current spreads beyond 0.85 to 1.15 mA (signoff/pending, sink_crossings), so the tester takes it as the VDDH current with the sink on minus off rather than from its nominal value.
 
