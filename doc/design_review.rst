@@ -146,7 +146,7 @@ Review of the first circuit
 The first circuit met every transistor row on the schematic. Its review reran the sign-off
 benches at five crossings of the ranges and over a second mismatch draw, and hunted faults at
 limits and mode changes with short runs. Cases 1 to 10 came from that review and cases 11 to
-14 from the crossing runs. Cases 15 to 18 were met while the core was drawn. Where a fix is
+14 from the crossing runs. Cases 15 to 18 were met while the core was drawn, and case 20 while the datasheet's sweeps were run. Where a fix is
 only partial, the remaining figure is listed in ``signoff/pending``.
 
 .. list-table::
@@ -289,3 +289,12 @@ only partial, the remaining figure is listed in ``signoff/pending``.
      - minor
      - The bench uses the start-up bench's step (at most 50 ns), which starts normally there.
      - ``op_vs_tran`` at that crossing, 0.0008 mV
+   * - 20
+     - The load-step bench's 20 ns step hid part of the dip and a cycle of the two boosts while
+       5 mA comes on over 1 us. With a 2 ns step (0.5 ns agrees within 1 mV) VOUT dips to 1.6044 V
+       at tt and overshoots to 2.0505 V at fast.
+     - serious
+     - The bench runs at 2 ns and prints the highest VOUT while the load is held (row
+       ``load_apply_peak``). The boost is not reworked yet, and the three rows are listed in
+       ``signoff/pending``.
+     - ``load_step`` at every corner; ``make sweeps`` (edges and decoupling)

@@ -146,7 +146,8 @@ def load_step(run, out):
         table = columns(folder(run, "load_step", corner) / "load_step_wave.txt")
         chosen = [(t * 1e6, v) for t, v in zip(table["time"], table["v(vout)"]) if 60e-6 <= t <= 150e-6]
         axes.plot(*zip(*chosen), color=COLOURS[corner], label=LABELS[corner])
-    axes.axhline(1.62, color="0.5", linewidth=0.8)
+    for limit in (1.62, 1.98):
+        axes.axhline(limit, color="0.5", linewidth=0.8)
     finish(figure, axes, out, "load_step.png", "Load step, trim code 8, 200 pF",
            "time (us), 0 to 5 mA at 70 us and back at 110 us, 1 us edges", "VOUT (V)", 8)
 

@@ -4,6 +4,8 @@ ISSEL-VDC is a hard-macro voltage-down converter for SKY130. It takes a 3.0 to 5
 
 Every block is a hand-written SPICE subcircuit on the PDK's g5v0d10v5 devices and passives (ip/), and the test-mode controller is SystemVerilog synthesised to sky130_fd_sc_hd cells (rtl/). The reference core (vdc_core) is drawn in Magic by layout/vdc_core.tcl and passes DRC and LVS, and the whole-macro benches simulate its extracted netlist. The other blocks are simulated from their schematics, so the figures below are tagged extracted for the core and schematic for the rest.
 
+The datasheet for a chip team that integrates the macro is doc/datasheet.md: pins, operating conditions, electrical characteristics, the trim and tester procedures, load steps, noise and the main curves.
+
 ```
 EN, TRIM[3:0] --> vdc_inbuf --+-- enables ------------------------------+
                               |                                          | tap select
@@ -16,7 +18,7 @@ TEST_EN, TCK, TDI --> vdc_ctrl (1.8 V, powered from VOUT) --> 3 x vdc_ls --> SEL
 
 ## Results
 
-The table is from `.ci/run` on a clean clone of commit ddc7476 (2026-12-25), which took 1294 s in all and ended `signoff run signoff/vdc.toml` with SIGNOFF OPEN. The whole-macro benches simulate the drawn core's extracted netlist and every other block's schematic, so a figure tagged "on the schematic" carries the extracted core inside it. The rows named `ref_drift` and `sheet_*` run on the per-corner netlists with the res_xhigh_po repair, and signoff prints them as plain "met". Each figure is the worst over the corners (tt, slow at 3.0 V and -40 C, fast at 5.5 V and 125 C), the supplies, loads and mismatch samples that the row names. The table was written by scripts/results_table.py from that run's build/signoff/vdc/spec/table.md.
+The table is from `.ci/run` on a clean clone of commit e041be3 (2026-12-26), which took 2555 s in all with other simulations sharing the machine, and ended `signoff run signoff/vdc.toml` with SIGNOFF OPEN. The whole-macro benches simulate the drawn core's extracted netlist and every other block's schematic, so a transistor figure "on the schematic" carries the extracted core inside it. signoff prints the same words for the command benches that run no transistors: model_agreement and model_grid come from the real-number model against the transistors (tag model), logic_bench and logic_reset from the RTL and the synthesised gates in Icarus, and flow_* from the controller routed by the stock OpenROAD flow, timed by its own STA at its slow and fast corners. The rows named `ref_drift` and `sheet_*` run on the per-corner netlists with the res_xhigh_po repair, and signoff prints them as plain "met". Each figure is the worst over the corners (tt, slow at 3.0 V and -40 C, fast at 5.5 V and 125 C), the supplies, loads and mismatch samples that the row names. The table was written by scripts/results_table.py from that run's build/signoff/vdc/spec/table.md, and the datasheet (doc/datasheet.md) has the same rows with their conditions and tags.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -33,20 +35,20 @@ The table is from `.ci/run` on a clean clone of commit ddc7476 (2026-12-25), whi
 | function_typical | at least 1.62, at most 1.98 V | 1.8021 V | tt | met on the schematic |
 | function | at least 1.62, at most 1.98 V | 1.8394 V | fast | met on the schematic |
 | atest_pm | at least 45 deg | 66.985 deg | tt | met on the schematic |
-| model_agreement | at most 15 mV | none | | not measured |
-| logic_bench | at most 0 | none | | not measured |
-| logic_reset | at most 0 | none | | not measured |
-| flow_setup | at least 0 ns | none | | not measured |
-| flow_hold | at least 0 ns | none | | not measured |
-| flow_route | at most 0 | none | | not measured |
+| model_agreement | at most 15 mV | 2.945 mV | fast | met on the schematic |
+| logic_bench | at most 0 | 0 | tt | met on the schematic |
+| logic_reset | at most 0 | 0 | tt | met on the schematic |
+| flow_setup | at least 0 ns | 46.863 ns | tt | met on the schematic |
+| flow_hold | at least 0 ns | 0.2186 ns | tt | met on the schematic |
+| flow_route | at most 0 | 0 | tt | met on the schematic |
 | sheet_tt | at least 1970, at most 2010 ohm/sq | 1990.1 ohm/sq | tt | met |
 | sheet_slow | at least 2690, at most 2746 ohm/sq | 2717.9 ohm/sq | slow | met |
 | sheet_fast | at least 1338, at most 1366 ohm/sq | 1350.8 ohm/sq | fast | met |
 | startup_peak | at most 1.98 V | 1.7979 V | slow iload=0 vdd=5.5 | met on the schematic |
 | startup_final | at least 1.62, at most 1.98 V | 1.7396 V | tt iload=0.005 vdd=3.0 | met on the schematic |
 | enable_peak | at most 1.98 V | 1.7979 V | slow vdd=5.5 | met on the schematic |
-| load_release | at most 1.98 V | 1.9256 V | fast | met on the schematic |
-| load_apply | at least 1.62 V | 1.6304 V | tt | met on the schematic |
+| load_release | at most 1.98 V | 1.9247 V | fast | met on the schematic |
+| load_apply | at least 1.62 V | 1.6044 V | tt | missed on the schematic |
 | modes_no_enable | at most 0 | 0 | tt | met on the schematic |
 | modes_word_taken | at most 0 | 0 | tt | met on the schematic |
 | ota_headroom | at least 0.5 V | 0.59242 V | slow iload=0.005 | met on the schematic |
@@ -61,9 +63,11 @@ The table is from `.ci/run` on a clean clone of commit ddc7476 (2026-12-25), whi
 | en_fall_shunt | at most 10 uA | 1413.1 uA | tt vdd=5.5 | missed on the schematic |
 | en_fall_junction | at most 0.3 V | 0 V | tt vdd=3.0 | met on the schematic |
 | en_fall_peak | at most 1.98 V | 2.0241 V | tt vdd=5.5 | missed on the schematic |
-| load_apply_hot | at least 1.62 V | 1.6291 V | fast vdd=3.0 | met on the schematic |
+| load_apply_hot | at least 1.62 V | 1.5978 V | fast vdd=3.0 | missed on the schematic |
+| load_apply_peak | at most 1.98 V | 2.0505 V | fast | missed on the schematic |
+| model_grid | at least 1.62, at most 1.98 V | 1.8363 V | fast | met on the schematic |
 
-The rows with no figure wait for parts that are not built yet (the real-number model, the controller's testbenches and its flow). They are listed in signoff/pending with the two stretch rows that are missed and the three EN-falling rows that the restart after a short EN low pulse still misses. load_apply holds its limit with about 10 mV of margin at tt and at fast with 3.0 V, short of the 20 mV we aim for, and that is listed too.
+The missed rows are listed in signoff/pending with their reasons, together with the two stretch rows. Three are the EN-falling rows, which the restart after a short EN low pulse still misses. Three are the load-step rows: the load-step bench now takes a 2 ns step, and at that step the dip and the overshoot while 5 mA comes on over 1 us leave the window (doc/notes/load_step.md). With the 20 ns step of earlier runs, load_apply read 1.6304 V at tt and passed.
 
 ## Ports
 
@@ -154,7 +158,7 @@ The project needs ngspice 45, Yosys, Icarus Verilog, Magic, netgen, KLayout, Pyt
 | `make sweeps` | runs the sweeps that are too long for CI (load edges and decoupling, slow supply ramps, 5 C temperature steps, output noise) into build/sweeps, outside CI (doc/sweeps.md) |
 | `make plots` | draws the datasheet's curves into doc/datasheet from a sign-off run (RUN, by default build/signoff/vdc) and the sweeps |
 
-`.ci/run` installs from Debian's packages whatever tool is missing, names what only the machine image provides, and then calls `make check`. The run of commit ddc7476 took 1294 s on this machine with nothing else running, 1248 s of it in the whole-macro sign-off. `make models` writes the model headers that the block benches in benches/block include.
+`.ci/run` installs from Debian's packages whatever tool is missing, names what only the machine image provides, and then calls `make check`. The run of commit e041be3 took 2555 s while `make sweeps` and a design run shared the 8 cores, and the run of commit 3492ed0 took 1931 s with one design run beside it. The controller's flow takes 88 s of that (its bench prints the time), and the whole-macro sign-off 2326 s, in which one load-step run at the 2 ns step took about 10 minutes. `make models` writes the model headers that the block benches in benches/block include.
 
 ## Layout of the repository
 

@@ -17,6 +17,36 @@ benches/sweeps/ramps.sp ramps VDDH from 0 V to the corner's supply in 100 us and
 
 VOUT stays in the window on every ramp. While VDDH still rises, VOUT sits above its final value, by about 90 mV at 50 mV/us (tt and fast, 100 us ramps) and 9 to 10 mV at 5 mV/us (1 ms ramps), because the pass gate lags the supply. On the 1 ms ramps VOUT comes within 2 % of its final value once VDDH reaches about 2.3 V at tt and 2.5 V at slow and fast.
 
+## Load edges and decoupling
+
+benches/sweeps/load_edges.sp steps the SRAM load from 0 to 5 mA at 70 us and back at 110 us with edges from 1 ns to 1 us, trim code 8, and a 2 ns maximum step (doc/notes/load_step.md). A second set adds decoupling beside the 200 pF, as one square MIM plate. Run on commit e041be3, whose circuits are those of commit 79a1c5e.
+
+| Corner | Edge | Added decoupling | VOUT lowest (load on) | VOUT highest (load on) | VOUT highest (load off) |
+|---|---|---|---|---|---|
+| tt | 1 ns | none | 1.3264 V | 2.0105 V | 2.0463 V |
+| tt | 10 ns | none | 1.3268 V | 2.0106 V | 2.0455 V |
+| tt | 100 ns | none | 1.4758 V | 1.9909 V | 2.0298 V |
+| tt | 1 us | none | 1.6047 V | 1.9811 V | 1.8719 V |
+| slow | 100 ns | none | 1.5155 V | 1.8249 V | 2.0643 V |
+| slow | 1 us | none | 1.6569 V | 1.8837 V | 1.9194 V |
+| fast | 100 ns | none | 1.4841 V | 2.1282 V | 2.0884 V |
+| fast | 1 us | none | 1.6126 V | 2.0502 V | 1.9248 V |
+| tt | 10 ns | 200 pF | 1.4283 V | 2.0840 V | 2.0018 V |
+| tt | 10 ns | 1.6 nF | 1.5807 V | 2.0522 V | 1.9310 V |
+
+No 5 mA step in this set keeps VOUT inside 1.62 to 1.98 V at every corner. At 1 us the dip misses by up to 15 mV (tt) and the overshoot while the load is held by up to 70 mV (fast), and the release stays in the window. Faster edges deepen the dip. Added decoupling makes it shallower (1.4283 V with 200 pF more and 1.5807 V with 1.6 nF more, at 10 ns) but leaves the overshoot, which comes from the undervoltage boost overdriving the pass gate and the cycle that follows (doc/notes/load_step.md). The rows load_apply, load_apply_hot and load_apply_peak are listed in signoff/pending.
+
+Smaller steps over 1 us, run on the same commit:
+
+| Corner | Step | VOUT lowest (load on) | VOUT highest (load on) | VOUT highest (load off) |
+|---|---|---|---|---|
+| tt | 1 mA | 1.6461 V | 1.9394 V | 1.8744 V |
+| tt | 2 mA | 1.6312 V | 1.9586 V | 1.8723 V |
+| fast | 1 mA | 1.6528 V | 1.9866 V | 1.9162 V |
+| fast | 2 mA | 1.6384 V | 2.0142 V | 1.9126 V |
+
+At tt both stay in the window. At fast the overshoot while the load is held leaves it even at 1 mA.
+
 ## Temperature in 5 C steps
 
 benches/sweeps/temp_fine.py repeats the trim bench with 34 temperatures in place of three: the code is chosen at 27 C and 4.0 V with no load, and VOUT is then taken at every 5 C from -40 to 125 C, at 3.0, 4.0 and 5.5 V and the corner's own supply, with 0 and 5 mA. Run on commit ae63afa.

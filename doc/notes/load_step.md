@@ -12,4 +12,4 @@ The 20 ns row comes from a copy of the load-edge deck. The CI bench, with the sa
 
 A run that probed the loop's inner nodes showed why the step matters. The 200 pF carries the first 110 ns of the ramp alone, and VOUT falls 134 mV before the pass gate moves. The undervoltage boost trips about 40 ns into the ramp and pulls the pass gate down 60 ns later. The pass current then overshoots and VOUT rises to 1.98 V within 70 ns, the overvoltage path and the shunt pull it back, and the two boosts alternate in a cycle of about 470 ns until the ramp ends. Each event lasts tens of nanoseconds, which a 20 ns step cannot follow.
 
-With the 2 ns step, load_apply is missed at tt (1.6044 V) and at fast (1.6123 V), load_apply_hot at fast and 3.0 V (1.5978 V), and load_apply_peak at fast (2.0505 V). They are listed in signoff/pending, and the loop's fix is in doc/notes/vdc_ea.md.
+With the 2 ns step, load_apply is missed at tt (1.6044 V) and at fast (1.6123 V), load_apply_hot at fast and 3.0 V (1.5978 V), and load_apply_peak at fast (2.0505 V). They are listed in signoff/pending. The boost is not reworked yet: one direction is a faster, proportional undervoltage boost that pulls the pass gate directly and cannot overshoot.
