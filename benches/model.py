@@ -215,23 +215,20 @@ def run_model(binary, params_path, points, name):
 
 # block runs
 
+def trim_levels(code):
+    """(bit, level) of each tap-select bit of a code, low bit first."""
+    return [(bit, (code >> bit) & 1) for bit in range(4)]
+
+
 def trim_sources(code):
     """Tap-select levels of a code as sources of VDDH, true and complement for each bit."""
-    lines = []
-    for bit in range(4):
-        level = (code >> bit) & 1
-        lines.append(f"et{bit} t{bit} 0 vddh 0 {level}")
-        lines.append(f"et{bit}b t{bit}b 0 vddh 0 {1 - level}")
-    return "\n".join(lines)
+    return "\n".join(f"et{bit} t{bit} 0 vddh 0 {level}\net{bit}b t{bit}b 0 vddh 0 {1 - level}"
+                     for bit, level in trim_levels(code))
 
 
 def alter_trim(code):
-    lines = []
-    for bit in range(4):
-        level = (code >> bit) & 1
-        lines.append(f"alter @et{bit}[gain] = {level}")
-        lines.append(f"alter @et{bit}b[gain] = {1 - level}")
-    return "\n".join(lines)
+    return "\n".join(f"alter @et{bit}[gain] = {level}\nalter @et{bit}b[gain] = {1 - level}"
+                     for bit, level in trim_levels(code))
 
 
 OUTPUT_STAGE = "xout vddh 0 pg vout vfb isns t0 t0b t1 t1b t2 t2b t3 t3b sink vdc_out"
