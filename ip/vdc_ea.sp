@@ -126,8 +126,10 @@ Xshunt VOUT shunt_g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 
 * A plain pair follows VFB without a slow internal node. Its 7/16-tail dead zone trips at a 1.56:1 split,
 * about 16 mV below the reference at 27 C, against a 3-sigma offset of about 11 mV (pair at 8.2 mV um,
 * dead-zone source against the tail mirror).
-Xuv_fb0 VDDH VFB uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xuv_fb1 VDDH VFB uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The VFB side draws its 5 uA from VOUT rather than VDDH, so the pass device idles on it too and
+* answers a load edge from a higher current, at no cost in quiescent current.
+Xuv_fb0 VOUT VFB uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xuv_fb1 VOUT VFB uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xuv_det uv_z refh uv_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xuv_tail0 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xuv_tail1 uv_x IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -166,10 +168,20 @@ Xuv_out0 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 Xuv_out1 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xuv_out2 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xuv_out3 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xuv_out4 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xuv_out5 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xuv_out6 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xuv_out7 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pass gate side of the undervoltage boost
+* A second copy of the detector current pulls PG directly, which turns the pass device on within tens of
+* ns and cannot overshoot, because PG returns to the follower when the trip ends. Its drain is a quarter
+* of the amp side's, so it answers sooner, and its idle current only trims the follower's bias, which
+* the loop absorbs after the OTA's gain.
+Xuv_pp0 uv_p uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_pp1 uv_p uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuv_pdr uv_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_pd uv_p uv_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xuv_pg0 PG uv_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_pg1 PG uv_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_pg2 PG uv_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_pg3 PG uv_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference hold
 * The filter capacitor holds the reference against kickback from the boost detectors, whose gates it
@@ -195,6 +207,7 @@ Xokb_p ok_b bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.
 Xhold_ovz ov_z bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xhold_sh shunt_g ok_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xhold_uv uv_m ok_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhold_uvp uv_p ok_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * disable
 * amp is held at VDDH as well as PG, because a low amp lets the follower pull PG down when EN rises
@@ -225,6 +238,7 @@ cw_uv_z uv_z VSS 3f
 cw_uv_ra uv_ra VSS 3f
 cw_uv_rb uv_rb VSS 3f
 cw_uv_m uv_m VSS 3f
+cw_uv_p uv_p VSS 3f
 cw_shunt_g shunt_g VSS 20f
 cw_bias_ok bias_ok VSS 5f
 cw_vfb VFB VSS 10f
