@@ -84,7 +84,7 @@ The missed rows are listed in signoff/pending with their reasons, together with 
 
 TEST_EN must stay low while VDDH ramps, while EN is low, and until 50 us after both VDDH and EN are up. The controller runs from VOUT, so before then its flops may hold any state, and only TEST_EN low clears them.
 
-While EN is low the pass device, the bias and the overload paths are off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF at no load) and through the load. We chose this so that the SRAM is not dumped through a switch and keeps its supply through a short EN glitch. An SRAM that must lose its contents on disable needs a discharge of its own. Note that the restart after a short EN low pulse is not clean yet: after 300 ns low at no load, VOUT dips to 1.610 V (tt, 3.0 V) and peaks at up to 2.062 V (slow), and the overvoltage shunt fires. Keep EN static while the SRAM holds data until this is fixed (signoff/pending lists it).
+While EN is low the pass device, the bias and the overload paths are off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF at no load) and through the load. We chose this so that the SRAM is not dumped through a switch and keeps its supply through a short EN glitch. An SRAM that must lose its contents on disable needs a discharge of its own. Note that the restart after a short EN low pulse is not clean yet. In the CI run of commit e041be3 (the results table above, schematic), EN low for 300 ns at no load let VOUT dip to 1.4628 V (slow, 3.0 V) and peak at 2.0241 V (tt, 5.5 V), and the overvoltage shunt fired with up to 1413.1 uA (tt, 5.5 V). These are rows en_fall_vout, en_fall_peak and en_fall_shunt. Keep EN static while the SRAM holds data until this is fixed (signoff/pending lists it).
 
 ## Test mode
 

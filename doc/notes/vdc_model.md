@@ -29,7 +29,7 @@ With dT = T - 27 C:
 |---|---|---|
 | VREF | vref_27 + vref_tc1 dT + vref_tc2 dT^2 | core run: the core loaded by vdc_refdiv, the end of a 40 us start-up transient at -40, -20, 0, 27, 50, 75, 100 and 125 C, least-squares quadratic |
 | VREFD | refdiv_ratio VREF | divider run: vdc_refdiv driven at the core's VREF of 27 C |
-| load | iload + SINK_EN (sink_27 + sink_tc1 dT) | sink run: vdc_out with VOUT held at 1.8 V, VDDH current with SINK high less that with SINK low, at -40, 27 and 125 C, straight line |
+| load | iload + SINK_EN (sink_27 + sink_tc1 dT) | sink run: vdc_out with the pass device and the sense copy held off and VOUT held at 1.8 V, the current of the VOUT source with SINK high less that with SINK low, at -40, 27 and 125 C, straight line. Only the divider shares that source, and it cancels, so this is the sink's own current |
 | VFB wanted by the loop | VREFD + offset_27 + offset_tc1 dT + offset_tc2 dT^2 + line_gain (VDDH - 4.0) + load_gain load | loop run: core, vdc_refdiv, vdc_ea and vdc_out at code 8, VFB - VREFD at 3.0, 4.0 and 5.5 V without load and at 1 and 5 mA at 4.0 V, at -40, 27 and 125 C |
 | VOUT | the lower of VFB wanted / tap_ratio[trim] and VDDH - load ron | divider run for the 16 tap ratios, dropout run for ron |
 | VFB | VOUT tap_ratio[trim] | |
