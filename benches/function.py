@@ -34,9 +34,12 @@ def stimulus(corner):
     return vdcsim.pwl(supply), vdcsim.pwl(test_en), vdcsim.pwl(tck), vdcsim.pwl(tdi), vdcsim.pwl(load)
 
 
+SINK_SWITCH = "@m.xdut.xout.xsink_sw.msky130_fd_pr__nfet_g5v0d10v5[id]"
+
+
 def control(corner):
     half = corner.vdd / 2
-    lines = [f"tran 20n {STOP_US}u 0 50n uic"]
+    lines = [f"save all {SINK_SWITCH}", f"tran 20n {STOP_US}u 0 50n uic"]
     for name, (start, stop) in QUIET.items():
         lines += [f"meas tran vout_{name} avg v(vout) from={start}u to={stop}u",
                   f"echo \"vout = $&vout_{name}\""]
@@ -57,9 +60,16 @@ def control(corner):
         f"meas tran vfb1 avg v(xdut.vfb) from={WORDS[1][3][0]}u to={WORDS[1][3][1]}u",
         "let atest_vfb_err = abs(atest1 - vfb1) * 1000",
         "echo \"atest_vfb_err_mv = $&atest_vfb_err\"",
-        f"meas tran idd_sink avg i(vsup) from={WORDS[2][3][0]}u to={WORDS[2][3][1]}u",
-        "let sink = (idd_rest - idd_sink) * 1000",
+        # the row reads the switch itself, the tester the VDDH current with the sink on less off
+        f"let switch_current = {SINK_SWITCH}",
+        f"meas tran isink avg switch_current from={WORDS[2][3][0]}u to={WORDS[2][3][1]}u",
+        "let sink = isink * 1000",
         "echo \"sink_ma = $&sink\"",
+        f"meas tran idd_sink avg i(vsup) from={WORDS[2][3][0]}u to={WORDS[2][3][1]}u",
+        "let sink_supply = (idd_rest - idd_sink) * 1000",
+        "let sink_ratio = sink_supply / sink",
+        "echo \"sink_supply_ma = $&sink_supply\"",
+        "echo \"sink_ratio = $&sink_ratio\"",
         "echo \"test_errors = $&errors\"",
     ]
     return "\n".join(lines)
@@ -74,7 +84,8 @@ def main():
         text = vdcsim.deck(corner, "power-up, load changes and test mode", corner.netlist_at(corner.temp),
                            corner.temp, body, control(corner))
         figures = vdcsim.run(corner, "function", text,
-                             ["vout", "atest_err_mv", "atest_vfb_err_mv", "sink_ma", "test_errors"])
+                             ["vout", "atest_err_mv", "atest_vfb_err_mv", "sink_ma", "sink_supply_ma",
+                              "sink_ratio", "test_errors"])
     except (vdcsim.BenchError, vdcsim.xhigh_repair.RepairError) as error:
         print(f"function: {error}", file=sys.stderr)
         return 1
@@ -82,7 +93,7 @@ def main():
     print(f"trim_vout = {table[code]:.5f}")
     for value in figures["vout"]:
         print(f"vout = {value:.5f}")
-    for name in ("atest_err_mv", "atest_vfb_err_mv", "sink_ma", "test_errors"):
+    for name in ("atest_err_mv", "atest_vfb_err_mv", "sink_ma", "sink_supply_ma", "sink_ratio", "test_errors"):
         print(f"{name} = {figures[name][-1]:.4g}")
     return 0
 

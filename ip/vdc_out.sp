@@ -167,8 +167,9 @@ Xn3_0b sel2_1 T3 VFB VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 Xp3_0b sel2_1 T3B VFB VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * test sink
-* length centres the current between the slow (cold, high sheet) and fast (hot, low sheet) corners
-Xsink_res VOUT sink_d VSS sky130_fd_pr__res_high_po_5p73 l=32.2
+* The length puts the switch current as far above 0.85 mA at slow (cold, high sheet) as it is
+* below 1.15 mA at fast (hot, low sheet).
+Xsink_res VOUT sink_d VSS sky130_fd_pr__res_high_po_5p73 l=30.3
 * wide switch keeps its drop near 2 % of VOUT
 Xsink_sw sink_d sink_g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

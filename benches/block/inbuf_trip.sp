@@ -1,4 +1,4 @@
-* vdc_inbuf block bench: trip points, enable pull-down and supply current
+* vdc_inbuf block bench: trip points, pull-downs and supply current
 .include ../../build/models/tt.spice
 .include ../../ip/vdc_inbuf.sp
 
@@ -11,10 +11,17 @@ rdrive endrive en 1k
 ileak vddh en dc 0
 vtrim0 trim0drive 0 0
 rtrim0 trim0drive trim0 1k
+itleak vddh trim0 dc 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 xin vddh 0 vddl en trim0 trim1 trim2 trim3 enh enhb enl t0 t0b t1 t1b t2 t2b t3 t3b vdc_inbuf
+
+* power-up with every TRIM pin open and VOUT still down, TRIM0 with 100 nA of pad leakage at 5.5 V
+vramp ramp 0 pwl(0 0 10u 1)
+eramp vddhr 0 ramp 0 1
+rrleak vddhr rtrim0 55meg
+xramp vddhr 0 0 ren rtrim0 rtrim1 rtrim2 rtrim3 renh renhb renl rt0 rt0b rt1 rt1b rt2 rt2b rt3 rt3b vdc_inbuf
 
 .control
 set num_threads=1
@@ -83,6 +90,52 @@ foreach supply 3.0 5.5
     let failures = failures + 1
   end
   alter ven dc=0
+
+  * TRIM0 driven high, pull-down current
+  alter rtrim0 1k
+  alter vtrim0 dc=$supply
+  op
+  let trim_pulldown = -i(vtrim0)
+  let bias_current = -i(vddl)
+  let ok = (v(t0) gt ($supply - 0.01)) * (trim_pulldown lt 200n)
+  echo "vddh $supply V: trim0 driven high, pull-down current" $&trim_pulldown "A, bias current" $&bias_current "A from vddl"
+  if ok = 0
+    let failures = failures + 1
+  end
+
+  * TRIM0 open, then with 5 nA of leakage, below the weakest pull-down
+  alter vtrim0 dc=0
+  alter rtrim0 1e15
+  op
+  let open_trim = v(trim0)
+  let ok = (v(trim0) lt vil) * (v(t0) lt 0.01)
+  echo "vddh $supply V: trim0 open at" $&open_trim "V"
+  if ok = 0
+    let failures = failures + 1
+  end
+  alter itleak dc=5n
+  op
+  let leak_trim = v(trim0)
+  let ok = (v(trim0) lt vil) * (v(t0) lt 0.01)
+  echo "vddh $supply V: trim0 open with 5 nA leakage at" $&leak_trim "V"
+  if ok = 0
+    let failures = failures + 1
+  end
+  alter itleak dc=0
+  alter rtrim0 1k
+
+  * open TRIM pins through the supply ramp
+  alter @eramp[gain] = $supply
+  tran 10n 20u 0 10n uic
+  meas tran ramp_pin_max max v(rtrim0)
+  meas tran ramp_coupled_max max v(rtrim1)
+  meas tran ramp_bit_max max v(rt0)
+  let ramp_bits = v(rt0) + v(rt1) + v(rt2) + v(rt3)
+  meas tran ramp_bits_max max ramp_bits from=10u to=20u
+  echo "vddh $supply V ramp: trim0 with leakage peaks at" $&ramp_pin_max "V, trim1 at" $&ramp_coupled_max "V, t0 at" $&ramp_bit_max "V"
+  if ramp_bits_max gt 0.01
+    let failures = failures + 1
+  end
 end
 echo "failures =" $&failures
 .endc
