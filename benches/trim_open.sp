@@ -34,7 +34,8 @@ xloadh vouth 0 0 sram_load
 xtesterh atesth 0 tester
 
 .control
-* from every node at 0 V, as in the iq bench
+* from every node at 0 V, as in the iq bench. The figures are averages over the last 30 us, and
+* halving the 100 ns step left every printed figure unchanged at tt.
 tran 20n 160u 0 100n uic
 meas tran idd_open avg i(vsupo) from=130u to=160u
 meas tran idd_low avg i(vsupl) from=130u to=160u
