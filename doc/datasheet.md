@@ -21,7 +21,7 @@ Every figure below says where it comes from. "Schematic, extracted core" is a tr
 | VDDH | supply | 3.0 to 5.5 V | pad supply of every analog block |
 | VSS | ground | 0 V | ground and substrate |
 | EN | input | VDDH logic, VIL 0.3 VDDH, VIH 0.7 VDDH | high enables the converter. Low turns off the pass device, the bias and the overload paths, and clears the controller. A weak pull-down (0.4 to 4.1 uA when driven high) keeps an open pin off. |
-| TRIM0 to TRIM3 | input | VDDH logic, static, VIL 0.3 VDDH, VIH 0.7 VDDH | feedback tap code, found at test and then tied to VSS or VDDH. No pull-down. |
+| TRIM0 to TRIM3 | input | VDDH logic, static, VIL 0.3 VDDH, VIH 0.7 VDDH | feedback tap code, found at test and then tied or fused to VSS or VDDH. An open pin reads low, held by a pull-down of 23 to 47 nA (the current a pin tied high draws) and a keeper. |
 | TEST_EN | input | 1.8 V logic | high allows test mode, low clears the controller |
 | TCK | input | 1.8 V logic | shift clock, rising edge, 10 MHz at most |
 | TDI | input | 1.8 V logic | serial data, sampled on the rising edge of TCK |
@@ -139,7 +139,9 @@ The divider tap is chosen once per part, on the tester, and then fixed on the st
 1. Hold the part at 27 C. Apply 4.0 V to VDDH with no load on VOUT, and raise EN. Keep TEST_EN low.
 2. For each code from 0 to 15, drive TRIM3 to TRIM0 with the code (1 at VDDH, 0 at VSS), wait 100 us, and measure VOUT at the pin. Code 0 gives the lowest VOUT and each step up raises it by about 1.7 %.
 3. Choose the code whose VOUT lies nearest 1.800 V. On a tie, take the lower code.
-4. Tie or fuse TRIM3 to TRIM0 to that code.
+4. Tie or fuse TRIM3 to TRIM0 to that code. An open pin reads 0, so with a fuse from each pin to VDDH the fuses of the pins that must read 0 are blown.
+
+A part with every TRIM pin open runs at code 0, the lowest tap, and is not in the window. In the trim_open bench (commit cc93e6f, schematic, extracted core, no load) VOUT settled at 1.537 V at tt, 1.583 V at slow and 1.569 V at fast (row trim_open_vout, listed in signoff/pending). The open pins themselves draw nothing more than pins tied low, and the four pins tied high draw 0.19 uA in all at tt and 0.24 uA at fast (rows trim_open_current and trim_high_pins).
 
 VOUT itself is measured, so the divider, the amplifier's offset and the reference are all inside the trim. The residual error after trim is at most half a step, about +-15 mV at 27 C and 4.0 V. The sign-off trim search does exactly this on the transistor netlist and chose code 10 at tt, 9 at slow and 10 at fast, with VOUT at the chosen code of 1.8009, 1.7925 and 1.7857 V. Over a fixed-seed mismatch run of 20 samples, each trimmed the same way, VOUT stayed in the window over supply, temperature and load (row vout_window_mismatch in the table).
 
@@ -171,7 +173,15 @@ TEST_EN must also be low whenever EN is low.
 
 The settling times come from the block bench benches/block/test_testbuf_settle.sp and its copies with the slow and fast models, supplies and temperatures (schematic, rerun on commit c19a3dd), and the tester should allow 15 us. For example, to read VREF the tester drives TDI to 1 and gives one TCK pulse, then 0, 1 and 0 with a pulse each. After the fourth pulse BUF_EN is high and SEL is low, and ATEST follows VREF. ATEST reads VREF within 10 mV of the internal node at every corner and over the 20-sample mismatch run (rows atest_vref and atest_vref_mismatch). VFB, divided back by the tap ratio, gives VOUT as the loop sees it.
 
-The sink check compares VOUT and the VDDH current with the sink off and on. The sink draws 0.912 to 1.116 mA over the three corners (row function_sink), and VOUT falls by 0.16 mV at tt, 0.17 mV at slow and 1.3 mV at fast, the load regulation of 1 mA. These come from the function bench of the same CI run, VOUT with the buffer on VFB against VOUT with the sink alone. At the range crossings the sink current spreads beyond 0.85 to 1.15 mA (signoff/pending, sink_crossings), so the tester takes it as the VDDH current with the sink on minus off rather than from its nominal value.
+The sink check compares VOUT and the VDDH current with the sink off and on. Row function_sink judges the current of the sink switch itself. The VDDH difference that the tester measures is larger, because the sense copy and the pass-gate follower also draw more at the higher load. The tester therefore divides the difference by the ratio below to get the sink current.
+
+| Corner | Sink switch current | VDDH current, sink on less off | Ratio | VOUT fall |
+|---|---|---|---|---|
+| tt | 0.9827 mA | 1.053 mA | 1.072 | 0.16 mV |
+| slow | 0.9012 mA | 0.9655 mA | 1.071 | 0.17 mV |
+| fast | 1.097 mA | 1.180 mA | 1.076 | 1.34 mV |
+
+The figures come from the function bench at each corner on commit cc93e6f (`signoff sim signoff/vdc.toml function --corner NAME`, schematic, extracted core), with the sink resistor at 30.3 um. The table of electrical characteristics above is older. Its CI run of commit e041be3 read the VDDH difference with a 32.2 um resistor. The ratio stays between 1.071 and 1.076 here and between 1.069 and 1.078 at the range crossings, so 1.07 serves every part within 1 %. The VOUT fall is VOUT with the buffer on VFB against VOUT with the sink alone, the load regulation of 1 mA. At the range crossings the sink current spreads beyond 0.85 to 1.15 mA (signoff/pending, sink_crossings), so the tester takes the measured current rather than the nominal 1 mA.
 
 ## Load steps and decoupling
 
