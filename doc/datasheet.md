@@ -21,7 +21,7 @@ Every figure below says where it comes from. "Schematic, extracted core" is a tr
 | VDDH | supply | 3.0 to 5.5 V | pad supply of every analog block |
 | VSS | ground | 0 V | ground and substrate |
 | EN | input | VDDH logic, VIL 0.3 VDDH, VIH 0.7 VDDH | high enables the converter. Low turns off the pass device, the bias and the overload paths, and clears the controller. A weak pull-down (0.4 to 4.1 uA when driven high) keeps an open pin off. |
-| TRIM0 to TRIM3 | input | VDDH logic, static, VIL 0.3 VDDH, VIH 0.7 VDDH | feedback tap code, found at test and then tied or fused to VSS or VDDH. An open pin reads low, held by a pull-down of 23 to 47 nA (the current a pin tied high draws) and a keeper. |
+| TRIM0 to TRIM3 | input | VDDH logic, static, VIL 0.3 VDDH, VIH 0.7 VDDH | feedback tap code, found at test and then tied or fused to VSS or VDDH. An open pin reads low, held by a weak pull-down and a keeper. A pin tied high draws 39 to 61 nA (trim_open bench). |
 | TEST_EN | input | 1.8 V logic | high allows test mode, low clears the controller |
 | TCK | input | 1.8 V logic | shift clock, rising edge, 10 MHz at most |
 | TDI | input | 1.8 V logic | serial data, sampled on the rising edge of TCK |
