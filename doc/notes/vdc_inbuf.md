@@ -11,7 +11,7 @@ An open TRIM pin reads low, because a fused trim leaves the pins that should rea
 
 Each pin also carries a 10 x 10 um MIM capacitor (about 200 fF) to VSS. The bias is off until VOUT comes up, so during the VDDH ramp only the keeper holds an open pin, and the keeper only turns on once TnB rises. Without the capacitor, the gate of the first inverter's PMOS couples the pin up to about half of VDDH before that happens.
 
-A pin tied to VDDH therefore costs its pull-down current, and a pin tied to VSS or left open costs nothing. That current is 23 to 47 nA in the block bench with VDDL at 1.8 V, and 39 to 61 nA on the macro with every pin high, where VOUT sits near 1.97 V and lifts the bias. The bias costs about 60 nA from VOUT in every case. During the trim search the pins are driven by the tester, which must overcome the keeper while the pin rises. In a DC sweep of TRIM0 at 5.5 V (scratch deck on commit cc93e6f, schematic) the pin drew at most 24 uA at tt and 38 uA at ff and -40 C, just below the trip point, so a 1 kOhm driver loses at most 40 mV.
+A pin tied to VDDH therefore costs its pull-down current, and a pin tied to VSS or left open costs nothing. That current is 23 to 47 nA in the block bench with VDDL at 1.8 V, and 39 to 61 nA on the macro with every pin high, where VOUT sits at the top tap (about 1.97 V at tt by the tap ratio) and lifts the bias. The bias costs about 60 nA from VOUT in every case. During the trim search the pins are driven by the tester, which must overcome the keeper while the pin rises. In a DC sweep of TRIM0 at 5.5 V (scratch deck on commit cc93e6f, schematic) the pin drew at most 24 uA at tt and 38 uA at ff and -40 C, just below the trip point, so a 1 kOhm driver loses at most 40 mV.
 
 ## Input levels
 
