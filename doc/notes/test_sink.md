@@ -25,7 +25,7 @@ Function bench, `signoff sim signoff/vdc.toml function --corner NAME` (schematic
 | slow | 30.3 um | 0.9012 mA | 0.9655 mA | 1.071 | cc93e6f |
 | fast | 30.3 um | 1.097 mA | 1.180 mA | 1.076 | cc93e6f |
 
-With 30.3 um the margin is 51 uA at slow and 53 uA at fast. The real-number model takes its sink from vdc_out alone with VOUT held at 1.8 V, and its sink run gave 0.978 mA at 27 C (`signoff sim signoff/vdc.toml model --corner tt` on commit f2f0424, schematic), close to the 0.9827 mA of the switch at tt. The ratio stays between 1.069 and 1.078 at every corner and crossing we ran, so the tester can take 1.07 and be within 1 %.
+With 30.3 um the margin is 51 uA at slow and 53 uA at fast. The real-number model takes its sink from vdc_out alone with VOUT held at 1.8 V, and its sink run gave 0.978 mA at 27 C (`signoff sim signoff/vdc.toml model --corner tt` on commit 076b52e, schematic), close to the 0.9827 mA of the switch at tt. The ratio stays between 1.069 and 1.078 at every corner and crossing we ran, so the tester can take 1.07 and be within 1 %.
 
 The range crossings were rerun with the same bench, `signoff sim benches/crossings/crossings.toml function --corner NAME` on commit cc93e6f:
 
