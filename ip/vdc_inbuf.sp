@@ -23,16 +23,21 @@ xenp ENH ENHB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 p
 xenln ENL ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenlp ENL ENHB VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* trim pull-down bias
-* A starved PMOS stack on VDDL sets about 60 nA, and each TRIM pin sinks half of it, so a pin
-* tied high costs tens of nA. The bias is off while VOUT is down, and the keepers hold the pins then.
-* Each open pin carries 200 fF to VSS, or the first inverter's PMOS couples it halfway up the
-* VDDH ramp before its keeper comes on.
+* trim bias
+* A starved PMOS stack on VDDL sets about 60 nA. TRIM0 to TRIM2 each sink half of it, and TRIM3
+* is pulled up by half of it, so an open part reads code 8 and a pin tied against its pull costs
+* tens of nA. The bias is off while VOUT is down, and the keepers hold the pins then.
+* Each open pin carries 200 fF to the rail it rests on, or the first inverter couples it halfway
+* up the VDDH ramp before its keeper comes on.
 xtpb0 tpb1 VSS VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtpb1 tpb2 VSS tpb1 VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtpb2 tpb3 VSS tpb2 VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtpb3 tbias VSS tpb3 VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtpbd tbias tbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* pull-up bias for TRIM3
+xtpun tbias_up tbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtpud tbias_up tbias_up VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trim bit 0
 xt0pd TRIM0 tbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -61,10 +66,10 @@ xt2bp T2B TRIM2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 xt2n T2 T2B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt2p T2 T2B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* trim bit 3
-xt3pd TRIM3 tbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xt3k TRIM3 T3B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xt3c TRIM3 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* trim bit 3, pulled up
+xt3pu TRIM3 tbias_up VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt3k TRIM3 T3B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt3c TRIM3 VDDH sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xt3bn T3B TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt3bp T3B TRIM3 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt3n T3 T3B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -75,6 +80,7 @@ cw_enh ENH VSS 50f
 cw_enhb ENHB VSS 50f
 cw_enl ENL VSS 10f
 cw_tbias tbias VSS 20f
+cw_tbias_up tbias_up VSS 20f
 cw_t0 T0 VSS 20f
 cw_t0b T0B VSS 20f
 cw_t1 T1 VSS 20f
