@@ -76,7 +76,7 @@ The missed rows are listed in signoff/pending with their reasons, together with 
 | VDDH | supply | 3.0 to 5.5 V | pad supply of every analog block |
 | VSS | ground | 0 V | ground and substrate |
 | EN | input | VDDH logic, VIL 0.3 VDDH, VIH 0.7 VDDH | high enables the converter, low turns it off and clears the controller. A weak pull-down (0.4 to 4.1 uA when driven high) turns an open pin off. |
-| TRIM0 to TRIM3 | input | VDDH logic, static, VIL 0.3 VDDH, VIH 0.7 VDDH | feedback tap, found by the trim search and then tied or fused to VSS or VDDH. An open pin reads low (a pull-down of tens of nA and a keeper), so an unfused part runs at code 0, below the window. |
+| TRIM0 to TRIM3 | input | VDDH logic, static, VIL 0.3 VDDH, VIH 0.7 VDDH | feedback tap, found by the trim search and then tied or fused to VSS or VDDH. Open pins read code 8 (TRIM3 pulled up, TRIM2 to TRIM0 pulled down, tens of nA each, with keepers), so an unfused part starts near the middle of the range, inside the window. |
 | TEST_EN | input | 1.8 V logic | high allows test mode, low clears the controller |
 | TCK, TDI | input | 1.8 V logic | shift clock (rising edge, 10 MHz at most) and serial data |
 | VOUT | output | 1.8 V | SRAM rail, 0 to 5 mA |

@@ -21,7 +21,7 @@ Every figure below says where it comes from. "Schematic, extracted core" is a tr
 | VDDH | supply | 3.0 to 5.5 V | pad supply of every analog block |
 | VSS | ground | 0 V | ground and substrate |
 | EN | input | VDDH logic, VIL 0.3 VDDH, VIH 0.7 VDDH | high enables the converter. Low turns off the pass device, the bias and the overload paths, and clears the controller. A weak pull-down (0.4 to 4.1 uA when driven high) keeps an open pin off. |
-| TRIM0 to TRIM3 | input | VDDH logic, static, VIL 0.3 VDDH, VIH 0.7 VDDH | feedback tap code, found at test and then tied or fused to VSS or VDDH. An open pin reads low, held by a weak pull-down and a keeper. A pin tied high draws 39 to 61 nA (trim_open bench). |
+| TRIM0 to TRIM3 | input | VDDH logic, static, VIL 0.3 VDDH, VIH 0.7 VDDH | feedback tap code, found at test and then tied or fused to VSS or VDDH. Open pins read code 8. TRIM3 has a weak pull-up and TRIM2 to TRIM0 weak pull-downs, each with a keeper. A pin tied against its pull draws 13 to 75 nA (trim procedure). |
 | TEST_EN | input | 1.8 V logic | high allows test mode, low clears the controller |
 | TCK | input | 1.8 V logic | shift clock, rising edge, 10 MHz at most |
 | TDI | input | 1.8 V logic | serial data, sampled on the rising edge of TCK |
@@ -139,9 +139,11 @@ The divider tap is chosen once per part, on the tester, and then fixed on the st
 1. Hold the part at 27 C. Apply 4.0 V to VDDH with no load on VOUT, and raise EN. Keep TEST_EN low.
 2. For each code from 0 to 15, drive TRIM3 to TRIM0 with the code (1 at VDDH, 0 at VSS), wait 100 us, and measure VOUT at the pin. Code 0 gives the lowest VOUT and each step up raises it by about 1.7 %.
 3. Choose the code whose VOUT lies nearest 1.800 V. On a tie, take the lower code.
-4. Tie or fuse TRIM3 to TRIM0 to that code. An open pin reads 0, so with a fuse from each pin to VDDH the fuses of the pins that must read 0 are blown.
+4. Tie or fuse TRIM3 to TRIM0 to that code. An open TRIM3 reads 1 and an open TRIM2, TRIM1 or TRIM0 reads 0, so only the bits that differ from code 8 need a connection, to VSS for TRIM3 and to VDDH for the others. For example, code 10 needs TRIM1 at VDDH, and code 6 needs TRIM3 at VSS with TRIM2 and TRIM1 at VDDH. With a fuse from each pin to its opposite rail, the fuses of the pins that keep their open level are blown.
 
-A part with every TRIM pin open runs at code 0, the lowest tap, and is not in the window. In the trim_open bench (commit cc93e6f, schematic, extracted core, no load) VOUT settled at 1.537 V at tt, 1.583 V at slow and 1.569 V at fast (row trim_open_vout, listed in signoff/pending). The open pins themselves draw nothing more than pins tied low, and the four pins tied high draw 0.19 uA in all at tt and 0.24 uA at fast (rows trim_open_current and trim_high_pins).
+A part with every TRIM pin open runs at code 8, near the middle of the range, and is inside the window untrimmed. In the trim_open bench (commit 1e786fa, schematic, extracted core, no load) VOUT settled at 1.742 V at tt, 1.794 V at slow and 1.778 V at fast (row trim_open_vout). The open pins draw nothing more than pins tied to code 8 (row trim_open_current).
+
+A pin costs current only when it is tied against its pull. The four pins tied to VSS draw 0.020 uA in all at tt and 0.045 uA at fast, which is TRIM3's pull-up, and tied to VDDH 0.139 uA at tt and 0.184 uA at fast, which is the pull-downs of TRIM2 to TRIM0 (rows trim_low_pins and trim_high_pins). The pull-up also takes 23 to 56 nA from VDDH at every code. Code 7 costs the most, 117 to 261 nA from VDDH over tt, slow, fast, ss at 125 C and ff at -40 C, at 3.0 and 5.5 V, in the input buffer's block bench (commit 1e786fa, schematic).
 
 VOUT itself is measured, so the divider, the amplifier's offset and the reference are all inside the trim. The residual error after trim is at most half a step, about +-15 mV at 27 C and 4.0 V. The sign-off trim search does exactly this on the transistor netlist and chose code 10 at tt, 9 at slow and 10 at fast, with VOUT at the chosen code of 1.8009, 1.7925 and 1.7857 V. Over a fixed-seed mismatch run of 20 samples, each trimmed the same way, VOUT stayed in the window over supply, temperature and load (row vout_window_mismatch in the table).
 
