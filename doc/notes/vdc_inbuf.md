@@ -60,7 +60,7 @@ The figures below are from that bench on commit 1e786fa (schematic, run from a s
 | ss, 125 C | 28.0 / 30.6 nA | 27.4 / 29.2 nA | 0.101 / 0.070 V | 5.9 uA |
 | ff, -40 C | 48.8 / 75.0 nA | 44.7 / 45.4 nA | 0.173 / 0.107 V | 13.4 uA |
 
-At fast and ff the pull-up carries up to 1.65 times the diode current at 5.5 V, because its drain sits a whole supply below its source while the diode's sits one gate voltage below. An open TRIM0 sits below 1 mV and an open TRIM3 within 2 mV of VDDH at every setting, also with the 5 nA of leakage. TRIM0 trips within 40 mV of EN, TRIM3 falling trips within 1 mV of TRIM0 rising, and the 10 to 90 % edges of both stay inside 0.3 to 0.7 VDDH with the keepers in place.
+At fast and ff the pull-up carries up to 1.65 times the diode current at 5.5 V, because its drain sits a whole supply below its source while the diode's sits one gate voltage below. An open TRIM0 sits below 1 mV and an open TRIM3 within 2 mV of VDDH at every setting, also with the 5 nA of leakage. TRIM0 trips within 40 mV of EN, TRIM3 falling trips within 1 mV of TRIM0 rising, and the 10 to 90 % edges of both stay inside 0.3 to 0.7 VDDH with the keepers in place. The bench's ramp takes 10 us. A scratch deck on commit 1e786fa ramped VDDH to 5.5 V in 1 ms with every TRIM pin open and no leakage (tt, fast and ff, schematic), and every open pin stayed within 15 mV of its rail.
 
 The VDDH current with every code tied, the block's own current and the pins tied high together, is below.
 
