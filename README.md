@@ -76,7 +76,7 @@ The missed rows are listed in signoff/pending with their reasons, together with 
 | VDDH | supply | 3.0 to 5.5 V | pad supply of every analog block |
 | VSS | ground | 0 V | ground and substrate |
 | EN | input | VDDH logic, VIL 0.3 VDDH, VIH 0.7 VDDH | high enables the converter, low turns it off and clears the controller. A weak pull-down (0.4 to 4.1 uA when driven high) turns an open pin off. |
-| TRIM0 to TRIM3 | input | VDDH logic, static, VIL 0.3 VDDH, VIH 0.7 VDDH | feedback tap, found by the trim search and then tied to VSS or VDDH, with no pull-down |
+| TRIM0 to TRIM3 | input | VDDH logic, static, VIL 0.3 VDDH, VIH 0.7 VDDH | feedback tap, found by the trim search and then tied or fused to VSS or VDDH. Open pins read code 8 (TRIM3 pulled up, TRIM2 to TRIM0 pulled down, tens of nA each, with keepers), so an unfused part starts near the middle of the range, inside the window. |
 | TEST_EN | input | 1.8 V logic | high allows test mode, low clears the controller |
 | TCK, TDI | input | 1.8 V logic | shift clock (rising edge, 10 MHz at most) and serial data |
 | VOUT | output | 1.8 V | SRAM rail, 0 to 5 mA |
@@ -84,7 +84,7 @@ The missed rows are listed in signoff/pending with their reasons, together with 
 
 TEST_EN must stay low while VDDH ramps, while EN is low, and until 50 us after both VDDH and EN are up. The controller runs from VOUT, so before then its flops may hold any state, and only TEST_EN low clears them.
 
-While EN is low the pass device, the bias and the overload paths are off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF at no load) and through the load. We chose this so that the SRAM is not dumped through a switch and keeps its supply through a short EN glitch. An SRAM that must lose its contents on disable needs a discharge of its own. Note that the restart after a short EN low pulse is not clean yet: after 300 ns low at no load, VOUT dips to 1.610 V (tt, 3.0 V) and peaks at up to 2.062 V (slow), and the overvoltage shunt fires. Keep EN static while the SRAM holds data until this is fixed (signoff/pending lists it).
+While EN is low the pass device, the bias and the overload paths are off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF at no load) and through the load. We chose this so that the SRAM is not dumped through a switch and keeps its supply through a short EN glitch. An SRAM that must lose its contents on disable needs a discharge of its own. Note that the restart after a short EN low pulse is not clean yet. In the CI run of commit e041be3 (the results table above, schematic), EN low for 300 ns at no load let VOUT dip to 1.4628 V (slow, 3.0 V) and peak at 2.0241 V (tt, 5.5 V), and the overvoltage shunt fired with up to 1413.1 uA (tt, 5.5 V). These are rows en_fall_vout, en_fall_peak and en_fall_shunt. Keep EN static while the SRAM holds data until this is fixed (signoff/pending lists it).
 
 ## Test mode
 
