@@ -105,3 +105,7 @@ At ss with res and cap low, -40 C, the line sweep of the whole macro landed at 4
 A transient from that state (.ic on every core node, VREFD and VOUT, VDDH held at 4.1 V, same crossing) stays in it for 60 us, because it is an equilibrium of the model whatever the start-up does. With ksource started anywhere from 0 to 200 V and every other node as in the state, the core leaves it and VOUT reaches 1.844 V within the same 60 us. From 250 V up it stays. These runs were made with the start-up circuit before the change above.
 
 The row second_state_exit starts the whole macro in that state at every corner, with the PMOS-side nodes taken relative to VDDH and ksource at 3.0 V, and holds VOUT inside the window 60 us later at 3.0, 4.1 and 5.5 V. At slow (ss, 3.0 V, -40 C) it gives 1.7936 to 1.7988 V (schematic). The sweep landing on the false solution depends on gmin stepping between sweep points. With the changed start-up the same sweep still lands on it at 4.1 V, so the DC benches must keep an operating point that a transient confirms. A 1 ms supply ramp from 0 to 5.5 V of the core and divider at the same crossing stays on the intended state throughout (VREF 2.3622 V at 3.0 V, 2.3632 V at 4.1 V, ksource at most 60 mV), as did the 10 us ramps of the sections above.
+
+## VREF lost on a fast supply fall
+
+VDDH falling from 5.5 to 3.0 V in 1 us at ss and -40 C took VREF from 2.30 to 1.29 V over 11 us, and VOUT stayed below 1.62 V for 16 us at no load and 21 us at 5 mA (down to 0.495 V at 5 mA in a run that starts from the operating point at 3.0 V and steps up and back, schematic of vdc_ea with the extracted core). The PMOS mirror gates (pgate) and the cascode gates (pcasc) have most of their capacitance to ground, through the resistor strips and the wiring, so they lag a falling VDDH. The mirrors then lose their VSG, the beta-multiplier's current collapses, and the start-up has to restart it. Two MIM capacitors from VDDH to pgate and to pcasc (30 x 30 um, about 1.8 pF each) make both gates ride on the supply. With the drawn capacitors in the extracted core, the same deck keeps VOUT at or above 1.636 V at 5 mA and 1.682 V at no load through the 2.5 V fall. On the way, either capacitor alone (1 pF) gave 1.194 V (pgate) and 1.533 V (pcasc), and 1 pF each gave 1.616 V. The capacitors add nothing at DC, and ref_drift_extracted reads 147.99 ppm/C at fast as before.

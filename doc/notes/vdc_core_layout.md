@@ -108,6 +108,10 @@ The first drawing split M8 (40/2) into five 8/2 units like the K pair, and the e
 
 While the core was being drawn, the start-up chain gained an enable switch at its top (MS2 moved from the bottom of the chain to VDDH, with the new net sw), the sense net went away, and MS4 became 0.42/10. The start-up rows were redrawn to match, and LVS matched again with the same 50 devices.
 
+### Supply-edge capacitors
+
+The two 30 x 30 um MIM capacitors that hold pgate and pcasc to VDDH sit side by side below the VREF hold, with their top plates reached by metal4 strips from two tracks above and their bottom plates through the generator's metal4 strip on the right side to a VDDH track below. The first drawing asked the generator for 32 x 32 um, which it clamps to 30 um, and placed the strips for that size, so both plates were left open (LVS) and the bottom-plate strips came within 0.4 um of the plate's metal4 (m4.5ab). The schematic and the drawing now both use 30 um, and the core grew from 32,927 to 36,238 um2.
+
 ## Planted fault
 
 tests/cases/faults/k_unit_source_on_vss.patch straps the source of M2h, the corner unit of the centroid, to the VSS track instead of ksource. This is the kind of slip a one-word change in the row table makes. The [[fault]] entry in signoff/vdc_core.toml redraws the layout with `make -B layout`, and LVS reports the extra NMOS on VSS and the unmatched nets.

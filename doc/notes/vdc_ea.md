@@ -23,12 +23,17 @@ Three paths act only outside a dead zone, so the small-signal loop does not see 
 
 The overvoltage path compares VFB with VREFD against a dead zone near 5 % and, when it trips, lifts amp and PG and turns on the VOUT shunt. It is unchanged from the first cut.
 
-The undervoltage path is a plain pair with two VFB devices and one reference device on an 8 uA tail. The reference side is compared with a 3.5 uA dead-zone source, so the path trips when VFB falls below the reference by nUT ln(1.56), about 16 mV at 27 C and 21 mV at 125 C. Above the trip the excess is mirrored by 4 and then by 8 onto amp, so amp can be pulled down with up to about 120 uA. Two details make it fast enough for a 1 us load edge:
+The undervoltage path is a plain pair with two VFB devices and one reference device on an 8 uA tail. The reference side is compared with a 3.5 uA dead-zone source, so the path trips when VFB falls below the reference by nUT ln(1.56), about 16 mV at 27 C and 21 mV at 125 C. The two VFB devices take their current from VOUT rather than VDDH, so the pass device idles at about 15 uA instead of 10 uA at no load, at no cost in quiescent current. Above the trip the detector current is copied twice:
+
+- onto amp, mirrored by 4 into uv_m and by 8 out of amp, behind the 1 uA drain Xuv_drain. The drain keeps the mirror's idle current (about 40 % of it at 27 C, twice that at 3 sigma) away from amp, where any current is an input offset of the OTA. This copy moves amp, so it carries the lasting part of a load change.
+- onto PG, mirrored by 4 into uv_p and by 8 out of PG, behind a drain of only 0.25 uA. It answers about 20 ns sooner and turns the pass device on within tens of ns. Its idle current only trims the follower's bias, which the loop absorbs after the OTA's gain, and it cannot overshoot, because PG returns to the follower once the trip ends.
+
+Two details keep the detector fast enough for a 1 us load edge:
 
 - Xuv_cl takes the dead-zone surplus and holds uv_z a few UT short of the point where Xuv_dio turns on. uv_z then only swings about 0.2 V to trip, instead of about 1 V from VDDH.
 - Xuv_drain empties uv_m at once when the trip ends, so the boost leaves no tail of current on amp.
 
-The boost outputs and the NMOS side of the OTA both reach amp through a second cascode (Xnc2), whose gate sits three NMOS diodes above ground. It splits the 4 V that amp sits above ground at 5.5 V. See "Offset at 125 C" below.
+The NMOS side of the OTA reaches amp through a second cascode (Xnc2), whose gate sits three NMOS diodes above ground. It splits the 4 V that amp sits above ground at 5.5 V (see "Offset at 125 C" below). The boost outputs sink straight from amp and PG.
 
 The reference for the OTA and both detectors is refh, VREFD held on the 1 pF filter capacitor behind a switch that is open from EN low until the bias is ready again. The bias-ready hold keeps amp and PG at VDDH, ov_z at VDDH and uv_m and shunt_g at VSS until a copy of the bias has charged bias_ok (a 0.2 pF MIM node), and EN low resets bias_ok. Without it the OTA has no bias early in a supply ramp, amp rides on VOUT through the Miller capacitor, and VOUT follows VDDH up.
 
@@ -164,7 +169,34 @@ The longer devices made the boost slower to start. At tt the load dip went from 
 
 ### Load applied in 1 us
 
-The specification's window holds with less margin than we want. load_apply reads 1.622 V at tt, 1.670 V at slow and 1.631 V at fast, and load_apply_hot (fast, 3.0 V) 1.627 V, against 1.62 V and the 1.64 V we aimed for. Most of the dip happens before the undervoltage path answers: VOUT falls as t^2 on a 1 us ramp, so the trip is late, and once the boost starts it overdrives PG. In a rerun of the fast deck of an intermediate revision with a 2 ns time step (the bench takes up to 20 ns), the dip was 26 mV deeper (1.556 V against 1.582 V) and VOUT overshot to 2.04 V within 60 ns of the trip, which the bench does not see because vout_max is read only after the release. A linear fast path at the pass gate is the next step.
+With the 20 ns step of the first benches load_apply read 1.622 V at tt and looked met. With the 2 ns step that the bench now takes it read 1.6044 V at tt, 1.5978 V at fast and 3.0 V, and VOUT overshot to 2.0505 V at fast while the load came on (doc/notes/load_step.md). The 200 pF carries the first 100 ns of the ramp alone, because at no load the pass device idles deep in weak inversion and needs about 0.2 V more VSG before it delivers a milliampere. Until the undervoltage boost trips, PG only follows VOUT through the Miller capacitor and the follower, one to one at best. The boost then trips about 90 ns into the ramp and pulls amp with up to 120 uA, which overdrives the pass device, and the overvoltage path pulls back, in a cycle of about 470 ns.
+
+We tried the changes below with a short deck that starts from the operating point, applies 5 mA over 1 us with a 2 ns step and releases it (cells of commit a39e852 with the change, schematic with the extracted core, in a scratch folder outside the repository). That deck reads the CI bench's figures within 0.5 mV at tt. The column "apply max" is the highest VOUT while the load comes on and is held.
+
+| Change | tt min | tt apply max | fast, 3.0 V, min | Kept |
+|---|---|---|---|---|
+| none (commit a39e852) | 1.6040 V | 1.9819 V | 1.5978 V | |
+| common-gate NMOS from PG to VOUT, gate held on a replica, 1 uA idle | 1.6072 V | 1.9657 V | | no, see below |
+| the same at 4 uA idle | 1.6258 V | 1.8190 V | 1.6043 V | no, see below |
+| part of Cc moved to the PMOS cascode source (1.6, 2.8 and 4 pF of 5.6 pF) | 1.6086 to 1.1370 V | 1.99 to 2.62 V | | no |
+| 1.6 to 3 pF from VOUT into the NMOS cascode source | 1.5576 to 1.6066 V | 1.97 to 2.06 V | | no |
+| 1 uA common-gate path and four boost outputs instead of eight | 1.6040 V | 1.8384 V | 1.5914 V | |
+| and four more outputs on PG | 1.6215 V | 1.7432 V | 1.6098 V | |
+| and half the uv_m drain | 1.6315 V | 1.7443 V | 1.6266 V | no, mismatch |
+| and 0.5 to 2 pF from VOUT to uv_z | 1.6144 to 1.6050 V | 1.7432 V | 1.6096 to 1.5958 V | no |
+| half drain, and the detector pair's VFB side on VOUT | 1.6380 V | 1.7445 V | 1.6392 V | |
+| the same without the common-gate path | 1.6323 V | 1.7538 V | 1.6358 V | |
+| and the dead-zone source 25/4 instead of 28/4 | 1.6506 V | 1.7691 V | 1.6633 V | no, mismatch |
+| and Xuv_cl 16/4 instead of 16/8 | 1.6533 V | 1.7459 V | 1.6563 V | no, line change |
+| outputs on amp and PG, pair on VOUT, full drain, no common-gate path | 1.6210 V | 1.7499 V | 1.6178 V | |
+| and a PG copy with its own mirror and no drain | 1.6458 V | 1.7432 V | 1.6493 V | no, see below |
+| and a PG copy with a 0.25 uA drain | 1.6498 V | 1.7432 V | 1.6450 V | yes, final |
+
+Moving half of the boost onto PG removed the overshoot. PG is held by the follower, so a current pulled from it turns the pass device on at once and leaves no lasting charge behind, while the half on amp carries the lasting part of the change. Taking the detector pair's current from VOUT raised the pass device's idle current by half and gained 8 to 12 mV. The PG copy needs no drain of its own as far as accuracy goes, but without one its idle current at ss, 5.5 V and -40 C took the follower's bias from 6.0 to 1.6 uA, and with eight outputs it cut the follower off and the loop lost PG. A 0.25 uA drain keeps the follower at 5.9 uA there and still trips about 20 ns before the amp side.
+
+The common-gate fast path is the textbook answer for this edge, a device whose source is VOUT and whose gate is held on a capacitor, so that its current grows exponentially as VOUT falls. Its idle current flows into VOUT, which takes it from the pass device, and its replica did not hold that current: at ss, 5.5 V and -40 C the version sized for 1 uA at tt drew 2.2 uA and the one sized for 2 uA drew 4.4 uA of the follower's 6 uA, because the replica runs at a drain voltage of about 0.9 V and the device at 2.8 V. At 4 uA and the fast corner it pushed more current into VOUT than the divider draws, and the loop lost regulation (VOUT 1.869 V with the pass device off). Halving the uv_m drain moved the mirror's idle current to 80 % of the drain, so a 3-sigma sample would idle with the boost on, which the notes below already found once. A smaller dead zone or a shorter clamp failed in the same way or on the line change.
+
+With the final cells, `signoff sim` of the load-step bench gives 1.6486 V while the load comes on, 1.7431 V at most while it is held and 1.8758 V after the release at tt (2 ns step, schematic with the extracted core). The figures of every corner are in the results below.
 
 ### Operating point at slow, 3.0 V and 5 mA
 
