@@ -66,13 +66,6 @@ xm8 n8 n8 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58
 * amplifier needs to wake early.
 xcref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* supply-edge hold
-* The mirror and cascode gates ride on VDDH through these, so a fast supply fall does not
-* starve the loop. Without them a 5.5 to 3.0 V fall in 1 us at ss and -40 C took VREF
-* from 2.30 to 1.29 V and the start-up had to restart the core.
-xcpg pgate VDDH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcpc pcasc VDDH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
 * IBEA output, 2 units
 xm14a p14 pgate VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm14b p14 pgate VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

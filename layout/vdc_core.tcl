@@ -305,34 +305,6 @@ via3 [expr {$cap_x + 8.67}] $vss_track
 lappend stubs [list hold.below VSS [expr {$cap_x + 8.67}] 0 none]
 set cursor [grid [expr {$vss_track - $margin}]]
 
-# supply-edge hold capacitors, top plates on pgate and pcasc, bottom plates on VDDH
-dict set tracks rail.above pgate [grid [expr {$cursor - $margin}]]
-dict set tracks rail.above pcasc [grid [expr {$cursor - $margin - $pitch}]]
-set cap_top [grid [expr {$cursor - $margin - $pitch - $cap_gap}]]
-set rail_bottom $cap_top
-set cap_left $left
-foreach {name net} {xcpg pgate xcpc pcasc} {
-    lassign [place $name $mim $cap_left $cap_top w 30 l 30] x1 y1 x2 y2
-    set cap_x [expr {($x1 + $x2) / 2.0}]
-    set cap_y [expr {($y1 + $y2) / 2.0}]
-    set track [dict get $tracks rail.above $net]
-    rect m4 [expr {$cap_x - 4.3}] [expr {$cap_y + 14.0}] [expr {$cap_x - 3.7}] $track
-    via3 [expr {$cap_x - 4.0}] $track
-    lappend stubs [list rail.above $net [expr {$cap_x - 4.0}] 0 none]
-    lappend rail_plates [list $cap_x $cap_y]
-    set rail_bottom [expr {min($rail_bottom, $y1)}]
-    set cap_left [expr {$x2 + 4.0}]
-}
-dict set tracks rail.below VDDH [grid [expr {$rail_bottom - $cap_gap}]]
-set vddh_track [dict get $tracks rail.below VDDH]
-foreach plate $rail_plates {
-    lassign $plate cap_x cap_y
-    rect m4 [expr {$cap_x + 15.43}] $vddh_track [expr {$cap_x + 15.91}] [expr {$cap_y - 15.0}]
-    via3 [expr {$cap_x + 15.67}] $vddh_track
-    lappend stubs [list rail.below VDDH [expr {$cap_x + 15.67}] 0 none]
-}
-set cursor [grid [expr {$vddh_track - $margin}]]
-
 # start-up and power-down, drawn last as their own group
 set cursor $startup_top
 
