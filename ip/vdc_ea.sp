@@ -173,37 +173,104 @@ Xuv_out7 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 
 * reference hold
 * The filter capacitor holds the reference against kickback from the boost detectors, whose gates it
-* drives through megohms. Its switch is open from EN low until the bias is ready again, because the core
-* pulls VREF to 0 V on disable and the divider's clamp then drags VREFD down within 50 ns. A short EN low
-* pulse would otherwise restart the loop on a low reference and discharge VOUT through the shunt.
-Xref_n VREFD bias_ok refh VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives through megohms. Its switch is open from EN low until ok, because the core
+* pulls VREF to 0 V on disable and VREFD follows it down. A short EN low pulse would otherwise restart
+* the loop on a low reference and discharge VOUT through the shunt.
+Xref_n VREFD ok refh VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xref_p VREFD ok_b refh VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xvrefd_c refh VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* While the pass drive is parked, refh follows VFB instead. The loop then restarts from where VOUT has
+* decayed to, and refh climbs back to VREFD through the divider's megohms over a few microseconds.
+Xtrack_n0 VFB park track_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrack_n1 track_n ok_b refh VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrack_p0 VFB park_b track_p VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrack_p1 track_p ok refh VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias-ready hold
-* amp and PG are held at VDDH until a bias copy has charged bias_ok, because an unbiased OTA leaves amp riding on VOUT through Cc and VOUT then follows the supply ramp
+* A bias copy charges bias_ok once VREFD is up, and one inverter pair turns it into ok and ok_b.
+* Every hold in the cell releases on ok, so no path can start before the others.
 Xok_up bias_ok bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xok_c bias_ok VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xhold_amp amp bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xhold_pg PG bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* long PMOS keeps the crossing current small while bias_ok ramps
-Xokb_n ok_b bias_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xokb_p ok_b bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The overload paths are held off as well. When EN falls, VFB and the held reference stay up while the
-* bias collapses, which fired the shunt, and on restart the core's start-up kick floods the detector tails
-* and tripped the undervoltage boost against the amp hold.
-Xhold_ovz ov_z bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xokb_n ok_b bias_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xokb_p ok_b bias_ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xok_n ok ok_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xok_p ok ok_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The local bias below keeps bias_p alive while the core wakes, so bias_ok also waits for VREFD.
+Xref_low_n ref_low VREFD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref_low_p ref_low bias_p VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xok_ref bias_ok ref_low ok_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* only until ok, since VREFD sags when the switch first joins it to refh
+Xok_refen ok_ref ok_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The overload paths are held off until ok. When EN falls, VFB and the held reference stay up while the
+* bias collapses, which fired the shunt, and on restart the core's start-up kick floods the detector tails.
+Xhold_ovz ov_z ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xhold_sh shunt_g ok_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xhold_uv uv_m ok_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * disable
-* amp is held at VDDH as well as PG, because a low amp lets the follower pull PG down when EN rises
-Xoff_bias_n IBEA ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xoff_bias_p bias_p ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xoff_follow follow_p ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xoff_amp amp ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoff_pg PG ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The bias is cut only once EN has been low for the ride-through time (park high).
+Xoff_bias_n IBEA ENHB off_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpark_bias_n off_n park VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpark_bias_p off_p park_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoff_bias_p bias_p ENH off_p VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpark_follow off_f park_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoff_follow follow_p ENH off_f VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoff_ok bias_ok ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ride-through timer
+* When EN falls the core stops, but the loop keeps running on the held reference and a local bias
+* from VOUT until ride has run down. VOUT then holds through a short EN low pulse and through the
+* core's wake-up after it, which takes about 7 us at slow and 3.0 V.
+* ride is charged while ok is high and discharged while EN is low. The discharge is gated by VOUT rather
+* than VDDH, so the delay does not scale with the supply.
+Xride_c ride VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+Xride_up ride ok_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xride_dn0 ride VOUT ride_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xride_dn1 ride_1 VOUT ride_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xride_dn2 ride_2 VOUT ride_s VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xride_en ride_s ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* once past the trip, park empties ride, so the inverters do not dwell near mid-rail
+Xride_latch ride park ride_s VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpark_n park ride VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpark_p park ride VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xparkb_n park_b park VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xparkb_p park_b park VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* local bias
+* on while ok is low and ride has not run down (keep_b low)
+Xkeep_n0 keep_b ok_b keep_m VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xkeep_n1 keep_m park_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xkeep_p0 keep_b ok_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xkeep_p1 keep_b park_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a resistor sets about the core's 2 uA, since a PMOS from VOUT has too little overdrive to be repeatable
+Xkeep_sw keep_r keep_b VOUT VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xkeep_res keep_r IBEA VSS sky130_fd_pr__res_high_po_0p35 l=470
+
+* pass drive park
+* amp is parked at VDDH as well as PG, because a low amp lets the follower pull PG down when EN rises.
+* Its pull-up waits for late_b, which ramps down about a microsecond after park. PG has then turned the
+* pass device off and VOUT is falling, so amp's step through Cc no longer lifts VOUT by 40 to 50 mV.
+Xhold_amp amp_h ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpark_amp amp late_b amp_h VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlate_p late_b park VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlate_n0 late_b VOUT late_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlate_n1 late_1 VOUT late_s VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlate_en late_s park VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlate_c late_b VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xhold_pg pg_h ok VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpark_pg PG park_b pg_h VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_ok ok VSS 3f
+cw_track_n track_n VSS 1f
+cw_track_p track_p VSS 1f
+cw_ref_low ref_low VSS 3f
+cw_ride ride VSS 5f
+cw_park park VSS 3f
+cw_park_b park_b VSS 3f
+cw_keep_b keep_b VSS 3f
+cw_keep_r keep_r VSS 3f
+cw_late_b late_b VSS 3f
+cw_amp_h amp_h VSS 2f
+cw_pg_h pg_h VSS 2f
 
 * estimated wire load
 cw_amp amp VSS 30f
