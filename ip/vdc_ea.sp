@@ -244,7 +244,7 @@ Xkeep_p0 keep_b ok_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 Xkeep_p1 keep_b park_b VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * a resistor sets about the core's 2 uA, since a PMOS from VOUT has too little overdrive to be repeatable
 Xkeep_sw keep_r keep_b VOUT VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xkeep_res keep_r IBEA VSS sky130_fd_pr__res_high_po_0p35 l=470
+Xkeep_res keep_r IBEA VSS sky130_fd_pr__res_high_po_0p35 l=330
 
 * pass drive park
 * amp is parked at VDDH as well as PG, because a low amp lets the follower pull PG down when EN rises.
