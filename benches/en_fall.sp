@@ -16,7 +16,7 @@ xtester atest 0 tester
 save v(vout) v(en) v(xdut.vfb) v(xdut.muxo) v(xdut.xmux.well) v(xdut.pg) v(xdut.xea.ov_z) v(xdut.xea.shunt_g)
 save @m.xdut.xea.xshunt.msky130_fd_pr__nfet_g5v0d10v5[id]
 * start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
-* The 10 ns step limit reads the worst moment: at 5 ns every figure below moved by less than 1 mV (tt, 5.5 V).
+* The 10 ns step limit reads the worst moment: at 5 ns the VOUT figures below moved by less than 0.5 mV (tt, 5.5 V).
 tran 5n 180u 0 10n uic
 
 * VOUT through the pulse and the recovery after it

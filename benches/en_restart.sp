@@ -16,7 +16,8 @@ xtester atest 0 tester
 save v(vout) v(en)
 save @m.xdut.xea.xshunt.msky130_fd_pr__nfet_g5v0d10v5[id]
 * start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
-* The 10 ns step limit reads the worst moment: at 5 ns every figure below moved by less than 1 mV (tt, 5.5 V).
+* The 10 ns step limit reads the worst moment: at 5 ns the VOUT figures below moved by less than 1 mV (tt, 5.5 V).
+* The shunt peak after the 30 us pulse moved from 1394 to 1514 uA, far over its limit either way.
 tran 5n 175u 0 10n uic
 
 * VOUT floor through the 3 us pulse, which the loop rides through
