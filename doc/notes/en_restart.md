@@ -93,4 +93,4 @@ The fault is in the boost paths rather than in the holds. An undervoltage path w
 
 ### Divider clamp forward-biased on VREF
 
-The upper clamp of vdc_refdiv was a p+ at VREFD in a well tied to VREF. When EN fell the core pulled VREF to 0 V first, and VREFD minus VREF peaked at 1.07 V for about 150 ns at slow and 3.0 V. The clamp is now a long NMOS diode from VREFD to VREF, which conducts through its channel. en_fall_junction now covers every p+ region in a well tied to a signal: the test mux's VFB switch (p+ at VFB and MUXO) and its well selector (p+ at MUXO), and the PG follower (p+ at PG and VSS in its well on PG). vdc_inbuf's xenlp sits in a well on VOUT, which we count as the 1.8 V supply.
+The upper clamp of vdc_refdiv was a p+ at VREFD in a well tied to VREF. When EN fell the core pulled VREF to 0 V first, and VREFD minus VREF peaked at 1.07 V for about 150 ns at slow and 3.0 V. The clamp is now a long NMOS diode from VREFD to VREF, which conducts through its channel. Its leakage is small against the divider's 0.22 uA. With 2.27 V on VREF, VREFD moves by 20 uV at fast against the old clamp (hand run of vdc_refdiv alone). en_fall_junction now covers every p+ region in a well tied to a signal: the test mux's VFB switch (p+ at VFB and MUXO) and its well selector (p+ at MUXO), and the PG follower (p+ at PG and VSS in its well on PG). vdc_inbuf's xenlp sits in a well on VOUT, which we count as the 1.8 V supply.
