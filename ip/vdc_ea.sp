@@ -171,12 +171,13 @@ Xuv_out3 amp uv_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 
 * pass gate side of the undervoltage boost
 * A second copy of the detector current pulls PG directly, which turns the pass device on within tens of
-* ns and cannot overshoot, because PG returns to the follower when the trip ends. Its drain is a quarter
-* of the amp side's, so it answers sooner, and its idle current only trims the follower's bias, which
-* the loop absorbs after the OTA's gain.
+* ns and cannot overshoot, because PG returns to the follower when the trip ends. Its drain is half the
+* amp side's, so it answers sooner. A quarter drain was faster still, but then this copy could take all
+* of the follower's bias before the amp side tripped, and after start-up at ss and 5.5 V it held VOUT
+* 20 mV low at the dead zone while the OTA alone walked amp down for over 100 us.
 Xuv_pp0 uv_p uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xuv_pp1 uv_p uv_z VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xuv_pdr uv_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuv_pdr uv_p IBEA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xuv_pd uv_p uv_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xuv_pg0 PG uv_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xuv_pg1 PG uv_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
