@@ -70,3 +70,18 @@ benches/sweeps/noise.py runs `.noise` from 10 Hz to 100 kHz for VOUT and VREF at
 | fast | 158.6 uV rms | 346.1 uV rms |
 
 The datasheet splits these into the ngspice part and the added part.
+
+## Supply steps
+
+benches/line_step.sp, run with vstep=2.5 from 3.0 V, ramps VDDH to 3.0 V, steps it to 5.5 V over 1 us at 70 us and back to 3.0 V over 1 us at 95 us, and ends at 120 us. The load is held at 0 or 5 mA at trim code 8, with a 2 ns maximum step, and the six runs took 28 minutes at one thread. In CI the same deck takes 0.5 V steps at each end of the range (rows line_step_min and line_step_max). Run on commit 75e1371, whose circuits are those of commit a39e852.
+
+| Corner | Load | VOUT highest (step up) | VOUT lowest (step down) | Time outside the window (up, down) | VOUT at the end (115 to 120 us) |
+|---|---|---|---|---|---|
+| tt | 0 mA | 2.0035 V | 1.5334 V | 0.04 us, 0.92 us | 1.7400 V |
+| tt | 5 mA | 1.9911 V | 1.5378 V | 0.01 us, 0.47 us | 1.7394 V |
+| slow | 0 mA | 2.0420 V | 1.0617 V | 0.05 us, 16.1 us | 1.6731 V |
+| slow | 5 mA | 2.0446 V | 0.7714 V | 0.05 us, 21.0 us | 1.6426 V |
+| fast | 0 mA | 2.0546 V | 1.5818 V | 0.50 us, 0.20 us | 1.7707 V |
+| fast | 5 mA | 2.0234 V | 1.5593 V | 0.29 us, 0.13 us | 1.7694 V |
+
+No full step keeps VOUT inside 1.62 to 1.98 V. On the way up VOUT passes the top of the window by 11 to 75 mV for half a microsecond at most, because the pass gate lags VDDH until the overvoltage path pulls it back. On the way down VOUT falls by 190 to 210 mV at tt and fast and is back in the window within 3 us. At slow the fall is far worse. VOUT drops to 1.06 V with no load and 0.77 V at 5 mA, stays out of the window for 16 to 21 us, and is still settling when the run ends. With no load the lowest point comes 16 us after the edge, which suggests that the reference sags rather than the pass device (this run saved VOUT and VDDH only). The CI rows, whose steps are 0.5 V, stay in the window at every corner.
