@@ -190,9 +190,12 @@ We tried the changes below with a short deck that starts from the operating poin
 | and Xuv_cl 16/4 instead of 16/8 | 1.6533 V | 1.7459 V | 1.6563 V | no, line change |
 | outputs on amp and PG, pair on VOUT, full drain, no common-gate path | 1.6210 V | 1.7499 V | 1.6178 V | |
 | and a PG copy with its own mirror and no drain | 1.6458 V | 1.7432 V | 1.6493 V | no, see below |
-| and a PG copy with a 0.25 uA drain | 1.6498 V | 1.7432 V | 1.6450 V | yes, final |
+| and a PG copy with a 0.25 uA drain | 1.6498 V | 1.7432 V | 1.6450 V | no, see below |
+| the same with a 0.5 uA drain, on the restart cells | 1.6373 V | 1.7432 V | 1.6350 V | yes, final |
+| and six outputs on amp | 1.6373 V | 1.7643 V | 1.6346 V | no |
+| and a 10 uA detector tail | 1.6373 V | 1.7467 V | 1.6335 V | no |
 
-Moving half of the boost onto PG removed the overshoot. PG is held by the follower, so a current pulled from it turns the pass device on at once and leaves no lasting charge behind, while the half on amp carries the lasting part of the change. Taking the detector pair's current from VOUT raised the pass device's idle current by half and gained 8 to 12 mV. The PG copy needs no drain of its own as far as accuracy goes, but without one its idle current at ss, 5.5 V and -40 C took the follower's bias from 6.0 to 1.6 uA, and with eight outputs it cut the follower off and the loop lost PG. A 0.25 uA drain keeps the follower at 5.9 uA there and still trips about 20 ns before the amp side.
+Moving half of the boost onto PG removed the overshoot. PG is held by the follower, so a current pulled from it turns the pass device on at once and leaves no lasting charge behind, while the half on amp carries the lasting part of the change. Taking the detector pair's current from VOUT raised the pass device's idle current by half and gained 8 to 12 mV. The PG copy needs no drain of its own as far as accuracy goes, but without one its idle current at ss, 5.5 V and -40 C took the follower's bias from 6.0 to 1.6 uA, and with eight outputs it cut the follower off and the loop lost PG. A 0.25 uA drain kept the follower at 5.9 uA in an operating point there, but after a start-up at ss and 5.5 V the PG copy took the whole follower bias before the amp side tripped. VOUT then sat 20 mV low, at the dead zone, while the OTA alone walked amp down from VDDH, still unsettled 120 us after the ramp began. With a 0.5 uA drain the PG copy can sink at most about 4 uA before the amp side trips, against the follower's 6 uA at ss, and the same start-up settles at 1.798 V in 35.6 us. The last rows of the table were run on the cells with the restart holds of doc/notes/en_restart.md.
 
 The common-gate fast path is the textbook answer for this edge, a device whose source is VOUT and whose gate is held on a capacitor, so that its current grows exponentially as VOUT falls. Its idle current flows into VOUT, which takes it from the pass device, and its replica did not hold that current: at ss, 5.5 V and -40 C the version sized for 1 uA at tt drew 2.2 uA and the one sized for 2 uA drew 4.4 uA of the follower's 6 uA, because the replica runs at a drain voltage of about 0.9 V and the device at 2.8 V. At 4 uA and the fast corner it pushed more current into VOUT than the divider draws, and the loop lost regulation (VOUT 1.869 V with the pass device off). Halving the uv_m drain moved the mirror's idle current to 80 % of the drain, so a 3-sigma sample would idle with the boost on, which the notes below already found once. A smaller dead zone or a shorter clamp failed in the same way or on the line change.
 
