@@ -201,6 +201,23 @@ The common-gate fast path is the textbook answer for this edge, a device whose s
 
 With the final cells, `signoff sim` of the load-step bench gives 1.6486 V while the load comes on, 1.7431 V at most while it is held and 1.8758 V after the release at tt (2 ns step, schematic with the extracted core). The figures of every corner are in the results below.
 
+### Supply ripple passed through at 5 mA
+
+Above the loop's crossing (60 to 100 kHz) the Miller capacitor ties amp, and so PG, to VOUT, while the pass device holds PG to VDDH through its gate capacitance. Between those two the inner loop settles where the pass device's VSG does not move, so VOUT follows VDDH one to one from a few hundred kHz up to the inner loop's crossing near gm of the pass device over 200 pF. At 5 mA a small lag of PG behind VDDH (1.3 degrees at 1 MHz at slow) lifts that to 1.02 times, +0.2 dB, from 300 kHz to 10 MHz. At no load the output pole falls below 1 MHz and VOUT stays below VDDH's ripple at every frequency. Without the follower's adaptive bias the peak was +2.8 dB, because the sense copy's current follows VDDH and raises the follower's VSG with it.
+
+We tried four cheap changes, each in the short AC deck of the psrr bench (1 kHz to 10 MHz, highest VOUT/VDDH at slow and 5 mA, scratch runs on the cells of the load-step table's final row, schematic with the extracted core). Against +0.22 dB with no change:
+
+| Change | slow, 5 mA | tt, 5 mA |
+|---|---|---|
+| 1 to 11 pF from VDDH to amp | +0.18 to +0.21 dB | +0.16 dB at 2 pF |
+| 2 and 10 pF from VDDH to PG | +0.22 and +0.31 dB | +0.16 and +0.31 dB |
+| sense current into the follower bias 1.5 and 2 times | +0.20 and +0.19 dB | +0.16 and +0.15 dB |
+| 2 to 10 pF on the follower bias gate (follow_p) | +0.19 to +0.14 dB | +0.15 to +0.10 dB |
+| 0.8 to 1.6 pF from VOUT into the NMOS cascode sources | +0.17 to +0.24 dB | +0.13 to +0.29 dB |
+| Cc 7.8 pF instead of 5.6 pF | +0.15 dB | |
+
+None reaches 0 dB, and the 11 pF on amp cost 30 mV of load dip at tt. A cure needs a gate drive whose pull-up is referred to VDDH at these frequencies without a Miller path back to VOUT, which is a change of the loop's structure, so psrr_peak stays listed with its figure.
+
 ### Operating point at slow, 3.0 V and 5 mA
 
 An op of the `op` bench at slow printed the margins of the devices that this revision changed. The NMOS cascode under amp (Xnc_ref) has 0.43 V across it against 0.05 V of saturation voltage, the mirror device below it 0.16 V against 0.08 V, and the folded-cascode current source Xtop_ref0 0.165 V against 0.100 V. The follower carries 128 uA (5 uA floor and 2 % of 5 mA). The hold devices, the undervoltage outputs and the overvoltage outputs are off, each below 2 fA. amp sits at 0.592 V, which is the ota_headroom row.
