@@ -81,7 +81,7 @@ crossings: build
 # sweeps longer than CI allows, for the datasheet (doc/sweeps.md), two lanes of one ngspice each
 SWEEPS := benches/sweeps/sweeps.toml
 SWEEP_LANE_A := "load_edges tt tedge=1n,10n,100n,1u" "load_edges slow,fast tedge=100n,1u" \
-	"load_edges tt tedge=10n cextra=200p,1.6n" "load_edges tt,fast tedge=1u istep=1m,2m" \
+	"load_edges tt tedge=100n cextra=200p,400p,800p,1.6n" "load_edges tt,fast tedge=1u istep=1m,2m" \
 	"line_full tt,slow,fast vdd=3.0 vstep=2.5 iload=0,0.005"
 SWEEP_LANE_B := "noise tt,slow,fast" "ramps tt,slow,fast tramp=100u,1m" "temp_fine tt,slow,fast"
 
