@@ -51,7 +51,7 @@ The last row is the one that had no margin. The clamp sets the VSG of Xuv_pm, so
 
 ## Results
 
-All figures are from the schematic. The rows of the first table come from `signoff sim` of each bench at each corner on the cells of commit edf9e62 with the maximum-selector well in vdc_testmux, which the final mux replaced (the loop does not see the mux while test mode is off). Where a row covers several supplies or loads, the worst is given.
+These tables record the revision before the load-step rework and are kept for the history of the cells. The figures of the current cells are in the README's results table. All figures are from the schematic. The rows of the first table come from `signoff sim` of each bench at each corner on the cells of commit edf9e62 with the maximum-selector well in vdc_testmux, which the final mux replaced (the loop does not see the mux while test mode is off). Where a row covers several supplies or loads, the worst is given.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -155,7 +155,7 @@ When EN fell, Xoff_ov pulled ov_y to VSS, Xov_ref (its gate still on the referen
 
 Two more faults showed up behind it. The core pulls VREF to 0 V on disable, and the clamp of vdc_refdiv, whose well is on VREF, then drags VREFD down within 50 ns, so the loop restarted on a reference of about 0.5 V and the overvoltage path emptied VOUT. The reference of the OTA and both detectors is now refh, VREFD held on the 1 pF filter behind a switch that opens with bias_ok. And on restart the core's start-up kick floods the detector tails, which tripped the undervoltage boost against the amp hold and pushed VOUT to 2.4 V. The boost is now held by bias_ok as well.
 
-What remains is the restart itself. EN low resets bias_ok, so amp and PG go to VDDH, and after the pulse the loop waits for the core (about 1 us at 3.0 V) and for bias_ok before amp can come down again. VOUT sags on the divider current meanwhile (about 50 mV/us at no load), the undervoltage boost catches it late and overshoots, and the overvoltage path then fires the shunt. The figures are in the results table below. A cure needs a restart that does not park amp at VDDH for a short pulse, or a core that keeps VREF through a short EN low pulse.
+What remained was the restart itself. EN low reset bias_ok, so amp and PG went to VDDH, and after the pulse the loop waited for the core and for bias_ok before amp could come down again. In hand runs of the 300 ns pulse at slow and 3.0 V (doc/notes/en_restart.md) the core took about 6.5 us to restart and VOUT sagged about 40 mV/us on the divider meanwhile. The undervoltage boost then caught it late and overshot, and the overvoltage path fired the shunt. An earlier version of this note gave about 1 us and 50 mV/us, figures that no run supports. The loop now rides through a short EN low pulse on a local bias and parks only after a timer, which doc/notes/en_restart.md describes.
 
 ### Offset at 125 C
 
