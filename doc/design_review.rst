@@ -298,3 +298,112 @@ only partial, the remaining figure is listed in ``signoff/pending``.
        ``load_apply_peak``). The boost is not reworked yet, and the three rows are listed in
        ``signoff/pending``.
      - ``load_step`` at every corner; ``make sweeps`` (edges and decoupling)
+
+Review of the loop under moving load, supply and EN
+---------------------------------------------------
+
+The macro met its rows on steady conditions, and this review drove it with load steps, supply
+steps, supply ripple and EN pulses. Cases 1 to 6 concern the loop, cases 7 to 10 the restart after
+EN falls, and cases 11 to 13 findings in other parts. The figures are from ``signoff sim`` of the
+named benches on the final cells (schematic with the extracted core) unless the row says
+otherwise, and the README's results table gives the figures of the final CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 5 mA applied over 1 us: VOUT dips to 1.6044 V at tt and 1.5978 V at fast and 3.0 V, and
+       overshoots to 2.0505 V at fast, because the undervoltage boost trips late and overdrives
+       amp, and the two boosts then alternate.
+     - serious
+     - Half of the boost now pulls PG directly, behind a smaller drain, and the other half moves
+       amp. The detector pair's VFB side draws its current from VOUT, which raises the pass
+       device's idle current. load_apply reads 1.6378 V at tt, 1.6350 V at fast and 3.0 V, and the
+       highest VOUT while the load is held is the regulated value. The dip is short of the 20 mV
+       margin at tt and at fast and 3.0 V.
+     - ``load_step`` (rows ``load_apply``, ``load_apply_hot``, ``load_apply_peak``,
+       ``load_release`` and the three margin rows); ``load_apply_margin`` in ``signoff/pending``
+   * - 2
+     - 1 mA applied over 1 us overshoots to 1.9869 V at fast.
+     - moderate
+     - As case 1 (1.9169 V at fast).
+     - ``load_small`` (rows ``load_small_min``, ``load_small_max``)
+   * - 3
+     - VDDH steps of 0.5 V in 1 us at 3.0 and 5.5 V, with and without load.
+     - moderate
+     - None needed on the final cells. The boosts catch the pass device's VSG change within the
+       window.
+     - ``line_step`` (rows ``line_step_min``, ``line_step_max``)
+   * - 4
+     - VDDH falling 2.5 V in 1 us at slow takes VREF from 2.30 to 1.29 V, and VOUT stays below the
+       window for 16 to 21 us.
+     - moderate
+     - Not fixed. Two MIM capacitors from VDDH to the core's mirror and cascode gates kept VOUT
+       above 1.636 V through the fall, but VREF then overshot by up to 61 % when EN rose at 5.5 V
+       and start-up at slow took 46.3 us, so they were taken out (doc/notes/vdc_core.md).
+     - ``make sweeps`` (``line_full``), recorded in ``doc/sweeps.md``
+   * - 5
+     - VDDH ripple reaches VOUT amplified, by 0.4 dB near 100 kHz at no load and 0.2 dB above
+       300 kHz at 5 mA.
+     - minor
+     - The no-load peak is gone with case 1's changes. The 5 mA peak comes from the inner loop
+       that the Miller capacitor closes, and six changes tried left it at +0.14 dB or more.
+     - ``psrr`` (row ``psrr_peak``), listed in ``signoff/pending``
+   * - 6
+     - A bias that follows the load moves the poles, and the margin was read only at 0 and 5 mA.
+     - minor
+     - Phase margin is read at 50 uA and 500 uA as well (74 to 90 degrees at the three corners in
+       runs of the loop deck by hand).
+     - ``loop`` (row ``loop_pm_mid``)
+   * - 7
+     - The holds released at two thresholds of bias_ok, so uv_m charged against the amp hold and
+       a 300 ns EN low pulse took VOUT to 2.024 V with 1413 uA in the shunt.
+     - serious
+     - One inverter pair makes ok and ok_b, and every hold releases on ok.
+     - ``en_fall`` (rows ``en_fall_vout``, ``en_fall_peak``, ``en_fall_shunt``)
+   * - 8
+     - VOUT sags while the core wakes after a short EN low pulse (1.463 V at slow, 3.0 V), and
+       after a 30 us pulse the restart fires the shunt.
+     - serious
+     - The loop rides through a short EN low pulse on a local bias from VOUT and parks the pass
+       drive only after a timer. While parked, refh follows VFB, so a restart ramps up from the
+       decayed VOUT.
+     - ``en_fall``; ``en_restart`` with 3 us and 30 us pulses
+   * - 9
+     - amp pulled to VDDH at the EN edge lifts VOUT by 53 mV through the Miller capacitor.
+     - minor
+     - Nothing moves at the EN edge, and at park amp follows PG about 1 us later, once the pass
+       device is off.
+     - ``en_fall`` (row ``en_fall_lift``)
+   * - 10
+     - The divider's upper clamp is a p+ at VREFD in a well on VREF, forward-biased by 1.07 V for
+       about 150 ns when the core pulls VREF to 0 V.
+     - moderate
+     - The clamp is a long NMOS diode, and en_fall_junction covers every p+ in a well tied to a
+       signal.
+     - ``en_fall`` (row ``en_fall_junction``)
+   * - 11
+     - The test sink row reads the VDDH current with the sink on minus off, 1.07 times the sink,
+       so at slow the switch carries 0.85 mA while the row read 0.91 mA.
+     - moderate
+     - The row reads the switch's own current, the resistor is 30.3 um, and the tester's procedure
+       divides its reading by 1.07.
+     - ``function`` (row ``function_sink``); ``sink_crossings`` in ``signoff/pending``
+   * - 12
+     - Open TRIM pins float, draw up to 729 uA at mid-rail and short adjacent taps.
+     - moderate
+     - TRIM0 to TRIM2 have weak pull-downs and TRIM3 a weak pull-up, each with a keeper, so open
+       pins read code 8 at under 0.3 uA tied either way.
+     - ``trim_open`` (rows ``trim_open_bits``, ``trim_open_current``, ``trim_open_vout``,
+       ``trim_low_pins``, ``trim_high_pins``); ``benches/block/inbuf_trip.sp``
+   * - 13
+     - Figures in the README's EN paragraph and in the loop and model notes that no run supports.
+     - minor
+     - Each was rewritten from its run or corrected to what the code does.
+     - README, ``doc/notes/vdc_ea.md``, ``doc/notes/vdc_model.md``
