@@ -13,7 +13,7 @@ iload vbias iref 0
 xload vout 0 iref sram_load
 xtester atest 0 tester
 .control
-save v(vout) v(en) v(xdut.vfb) v(xdut.muxo) v(xdut.xmux.well) v(xdut.pg) v(xdut.xea.ov_z) v(xdut.xea.shunt_g)
+save v(vout) v(en) v(xdut.vfb) v(xdut.muxo) v(xdut.xmux.well) v(xdut.pg) v(xdut.xea.ov_z) v(xdut.xea.shunt_g) v(xdut.vrefd) v(xdut.vref)
 save @m.xdut.xea.xshunt.msky130_fd_pr__nfet_g5v0d10v5[id]
 * start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
 * The 10 ns step limit reads the worst moment: at 5 ns the VOUT figures below moved by less than 0.5 mV (tt, 5.5 V).
@@ -41,11 +41,14 @@ meas tran shunt_ua max ishunt from=69u to=180u
 let fwd_vfb = v(xdut.vfb) - v(xdut.xmux.well)
 let fwd_muxo = v(xdut.muxo) - v(xdut.xmux.well)
 let fwd_follow = 0 - v(xdut.pg)
+let fwd_divider = v(xdut.vrefd) - v(xdut.vref)
 meas tran fwd_vfb_max max fwd_vfb from=69u to=180u
 meas tran fwd_muxo_max max fwd_muxo from=69u to=180u
 meas tran fwd_follow_max max fwd_follow from=69u to=180u
+meas tran fwd_divider_max max fwd_divider from=69u to=180u
 let worst = max(fwd_vfb_max, fwd_muxo_max)
 let worst = max(worst, fwd_follow_max)
+let worst = max(worst, fwd_divider_max)
 
 * a junction that stays reverse-biased has no forward bias
 let junction = worst

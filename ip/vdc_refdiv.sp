@@ -10,14 +10,15 @@ xrupper VREF VREFD VSS sky130_fd_pr__res_xhigh_po_0p35 l=489.6448
 xrlower VREFD VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=909.2896
 
 * tap clamps
-* Two off devices hold VREFD between VSS and about VREF plus a threshold, so no segment
+* Drain junctions of two off devices hold VREFD between VSS and VREF, so no segment
 * can see more than a few volts. An op with the kit's pd2nw diode put VREFD 0.1 V high
-* in a quick check, so we use devices whose models we already trust.
+* in a quick check, so we use device junctions, whose models we already trust.
+* An NMOS diode in place of the upper device kept its junction out of a well on VREF, but
+* the line bench's DC sweep at fast then landed on points with VREFD 5.7 mV low, and the
+* same happened with no upper clamp at all. The p+ junction forward-biases briefly when
+* EN falls, which row en_fall_junction records.
 xclamplow VREFD VSS VREFD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The upper clamp is an NMOS diode rather than a p+ in a well on VREF. When EN falls the core pulls
-* VREF to 0 V first, and that p+ junction was forward-biased by up to 1.07 V. Now VREFD follows
-* VREF down through the channel. It is long to keep its leakage at 125 C off the tap.
-xclamphigh VREF VREFD VREFD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamphigh VREFD VREF VREFD VREF sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire load
 cw_vrefd VREFD VSS 10f
