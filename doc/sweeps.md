@@ -1,6 +1,6 @@
 # Sweeps beyond CI
 
-`make sweeps` runs the sweeps of benches/sweeps/sweeps.toml, which take too long for CI, at the corners of the specification: tt (5.0 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 5.5 V, 125 C). Every bench simulates the whole macro with the extracted core and the other blocks' schematics, and every figure here is tagged schematic with the extracted core unless it says otherwise. Misses are recorded as they came.
+`make sweeps` runs the sweeps of benches/sweeps/sweeps.toml, which take too long for CI, at the corners of the specification: tt (5.0 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 5.5 V, 125 C). Every bench simulates the whole macro with the extracted core and the other blocks' schematics, and every figure here is tagged schematic with the extracted core unless it says otherwise. Misses are recorded as they came. The load-edge and supply-step sweeps were rerun on the final loop. The supply-ramp, temperature and noise sweeps below are from an earlier commit and were not rerun after the loop changed, so they describe the previous error amplifier.
 
 ## Supply ramps
 
@@ -19,33 +19,35 @@ VOUT stays in the window on every ramp. While VDDH still rises, VOUT sits above 
 
 ## Load edges and decoupling
 
-benches/sweeps/load_edges.sp steps the SRAM load from 0 to 5 mA at 70 us and back at 110 us with edges from 1 ns to 1 us, trim code 8, and a 2 ns maximum step (doc/notes/load_step.md). A second set adds decoupling beside the 200 pF, as one square MIM plate. Run on commit e041be3, whose circuits are those of commit 79a1c5e.
+benches/sweeps/load_edges.sp steps the SRAM load from 0 to 5 mA at 70 us and back at 110 us with edges from 1 ns to 1 us, trim code 8, and a 2 ns maximum step (doc/notes/load_step.md). A second set adds decoupling beside the 200 pF, as one square MIM plate, with 100 ns edges. Run on commit 7716b08, with the cells described under "Supply steps".
 
 | Corner | Edge | Added decoupling | VOUT lowest (load on) | VOUT highest (load on) | VOUT highest (load off) |
 |---|---|---|---|---|---|
-| tt | 1 ns | none | 1.3264 V | 2.0105 V | 2.0463 V |
-| tt | 10 ns | none | 1.3268 V | 2.0106 V | 2.0455 V |
-| tt | 100 ns | none | 1.4758 V | 1.9909 V | 2.0298 V |
-| tt | 1 us | none | 1.6047 V | 1.9811 V | 1.8719 V |
-| slow | 100 ns | none | 1.5155 V | 1.8249 V | 2.0643 V |
-| slow | 1 us | none | 1.6569 V | 1.8837 V | 1.9194 V |
-| fast | 100 ns | none | 1.4841 V | 2.1282 V | 2.0884 V |
-| fast | 1 us | none | 1.6126 V | 2.0502 V | 1.9248 V |
-| tt | 10 ns | 200 pF | 1.4283 V | 2.0840 V | 2.0018 V |
-| tt | 10 ns | 1.6 nF | 1.5807 V | 2.0522 V | 1.9310 V |
+| tt | 1 ns | none | 1.3609 V | 1.8055 V | 2.0453 V |
+| tt | 10 ns | none | 1.3649 V | 1.8052 V | 2.0448 V |
+| tt | 100 ns | none | 1.5155 V | 1.7430 V | 2.0292 V |
+| tt | 1 us | none | 1.6380 V | 1.7431 V | 1.8759 V |
+| slow | 100 ns | none | 1.5520 V | 1.7949 V | 2.0650 V |
+| slow | 1 us | none | 1.6860 V | 1.7952 V | 1.9246 V |
+| fast | 100 ns | none | 1.5335 V | 1.7889 V | 2.0856 V |
+| fast | 1 us | none | 1.6573 V | 1.7761 V | 1.9287 V |
+| tt | 100 ns | 200 pF | 1.5529 V | 1.7776 V | 1.9947 V |
+| tt | 100 ns | 400 pF | 1.5706 V | 1.8199 V | 1.9761 V |
+| tt | 100 ns | 800 pF | 1.5873 V | 1.8674 V | 1.9536 V |
+| tt | 100 ns | 1.6 nF | 1.6014 V | 1.8992 V | 1.9301 V |
 
-No 5 mA step in this set keeps VOUT inside 1.62 to 1.98 V at every corner. At 1 us the dip misses by up to 15 mV (tt) and the overshoot while the load is held by up to 70 mV (fast), and the release stays in the window. Faster edges deepen the dip. Added decoupling makes it shallower (1.4283 V with 200 pF more and 1.5807 V with 1.6 nF more, at 10 ns) but leaves the overshoot, which comes from the undervoltage boost overdriving the pass gate and the cycle that follows (doc/notes/load_step.md). The rows load_apply, load_apply_hot and load_apply_peak are listed in signoff/pending.
+Edges of 1 us stay in the window at every corner, and the overshoot while the load is held is gone (the highest VOUT is the value before the step). Faster edges still leave it, because from no load the pass device cannot follow an edge much shorter than its own response, and the capacitors carry the difference. Added decoupling helps the release first. From 800 pF on, the release of a 100 ns edge stays in the window at tt, while the dip is still 19 mV short with 1.6 nF. Large decoupling also slows the loop's recovery, and with 1.6 nF VOUT is still 41 mV low 40 us after the release.
 
 Smaller steps over 1 us, run on the same commit:
 
 | Corner | Step | VOUT lowest (load on) | VOUT highest (load on) | VOUT highest (load off) |
 |---|---|---|---|---|
-| tt | 1 mA | 1.6461 V | 1.9394 V | 1.8744 V |
-| tt | 2 mA | 1.6312 V | 1.9586 V | 1.8723 V |
-| fast | 1 mA | 1.6528 V | 1.9866 V | 1.9162 V |
-| fast | 2 mA | 1.6384 V | 2.0142 V | 1.9126 V |
+| tt | 1 mA | 1.6718 V | 1.7430 V | 1.8740 V |
+| tt | 2 mA | 1.6628 V | 1.7430 V | 1.8721 V |
+| fast | 1 mA | 1.6831 V | 1.7759 V | 1.9169 V |
+| fast | 2 mA | 1.6789 V | 1.7760 V | 1.9131 V |
 
-At tt both stay in the window. At fast the overshoot while the load is held leaves it even at 1 mA.
+Every step of 1 to 5 mA over 1 us stays in the window.
 
 ## Temperature in 5 C steps
 
@@ -73,15 +75,15 @@ The datasheet splits these into the ngspice part and the added part.
 
 ## Supply steps
 
-benches/line_step.sp, run with vstep=2.5 from 3.0 V, ramps VDDH to 3.0 V, steps it to 5.5 V over 1 us at 70 us and back to 3.0 V over 1 us at 95 us, and ends at 120 us. The load is held at 0 or 5 mA at trim code 8, with a 2 ns maximum step, and the six runs took 28 minutes at one thread. In CI the same deck takes 0.5 V steps at each end of the range (rows line_step_min and line_step_max). Run on commit 75e1371, whose circuits are those of commit a39e852.
+benches/line_step.sp, run with vstep=2.5 from 3.0 V, ramps VDDH to 3.0 V, steps it to 5.5 V over 1 us at 70 us and back to 3.0 V over 1 us at 95 us, and ends at 120 us. The load is held at 0 or 5 mA at trim code 8, with a 2 ns maximum step. In CI the same deck takes 0.5 V steps at each end of the range (rows line_step_min and line_step_max). Run on commit 7716b08 (`make sweeps`, job line_full), whose cells are the final ones except the reference divider's upper clamp, which that commit had as an NMOS diode. The clamp conducts only when EN falls, so it does not take part in these runs.
 
-| Corner | Load | VOUT highest (step up) | VOUT lowest (step down) | Time outside the window (up, down) | VOUT at the end (115 to 120 us) |
-|---|---|---|---|---|---|
-| tt | 0 mA | 2.0035 V | 1.5334 V | 0.04 us, 0.92 us | 1.7400 V |
-| tt | 5 mA | 1.9911 V | 1.5378 V | 0.01 us, 0.47 us | 1.7394 V |
-| slow | 0 mA | 2.0420 V | 1.0617 V | 0.05 us, 16.1 us | 1.6731 V |
-| slow | 5 mA | 2.0446 V | 0.7714 V | 0.05 us, 21.0 us | 1.6426 V |
-| fast | 0 mA | 2.0546 V | 1.5818 V | 0.50 us, 0.20 us | 1.7707 V |
-| fast | 5 mA | 2.0234 V | 1.5593 V | 0.29 us, 0.13 us | 1.7694 V |
+| Corner | Load | VOUT highest (step up) | VOUT lowest (step down) | VOUT at the end (115 to 120 us) |
+|---|---|---|---|---|
+| tt | 0 mA | 2.0042 V | 1.5533 V | 1.7398 V |
+| tt | 5 mA | 1.9913 V | 1.5014 V | 1.7394 V |
+| slow | 0 mA | 2.0461 V | 1.0907 V | 1.6415 V |
+| slow | 5 mA | 2.0448 V | 0.4954 V | 1.6422 V |
+| fast | 0 mA | 2.0532 V | 1.5891 V | 1.7692 V |
+| fast | 5 mA | 2.0236 V | 1.6140 V | 1.7684 V |
 
-No full step keeps VOUT inside 1.62 to 1.98 V. On the way up VOUT passes the top of the window by 11 to 75 mV for half a microsecond at most, because the pass gate lags VDDH until the overvoltage path pulls it back. On the way down VOUT falls by 190 to 210 mV at tt and fast and is back in the window within 3 us. At slow the fall is far worse. VOUT drops to 1.06 V with no load and 0.77 V at 5 mA, stays out of the window for 16 to 21 us, and is still settling when the run ends. With no load the lowest point comes 16 us after the edge, which suggests that the reference sags rather than the pass device (this run saved VOUT and VDDH only). The CI rows, whose steps are 0.5 V, stay in the window at every corner.
+No full step keeps VOUT inside 1.62 to 1.98 V. On the way up VOUT passes the top of the window by 11 to 73 mV, because the pass gate lags VDDH until the overvoltage path pulls it back. On the way down VOUT falls by 150 to 240 mV at tt and fast. At slow the reference core loses its current when VDDH falls 2.5 V in 1 us, VREF sags, and VOUT is still settling at the end of the run. Two capacitors from VDDH to the core's mirror and cascode gates held VOUT above 1.636 V through this fall in runs by hand, but they made VREF overshoot when EN rose, so they are not in the design (doc/notes/vdc_core.md). The CI rows, whose steps are 0.5 V, stay in the window at every corner.
