@@ -187,21 +187,23 @@ The figures come from the function bench at each corner on commit cc93e6f (`sign
 
 ## Load steps and decoupling
 
-The loop's unity-gain frequency is about 70 kHz, so a fast load step is first carried by the decoupling capacitor. Boost paths in the error amplifier pull the pass gate when VFB leaves a dead zone around the reference (about 16 mV below and 50 mV above at 27 C), and a shunt on VOUT catches the release.
+The loop's unity-gain frequency is 60 to 100 kHz, so a fast load step is first carried by the decoupling capacitor. An undervoltage detector in the error amplifier pulls the pass gate directly and moves the amplifier output once VFB falls about 16 mV below the reference, and an overvoltage path with a shunt on VOUT catches a release.
 
-The macro does not yet hold the window through a full 5 mA step. With the specification's 200 pF and 5 mA applied over 1 us, VOUT dips to 1.6044 V at tt and 1.6123 V at fast (1.5978 V at fast and 3.0 V), and while the load is held the boosts overshoot to 1.9813 V at tt and 2.0505 V at fast (rows load_apply, load_apply_hot and load_apply_peak, listed in signoff/pending). The release of 5 mA over 1 us stays in the window at every corner (row load_release, 1.9247 V at worst).
+With the specification's 200 pF, the window is promised for load steps of up to 5 mA with edges of 1 us or slower, in either direction, at every corner and at 3.0 and 5.5 V (rows load_apply, load_apply_hot, load_apply_peak, load_release, load_small_min and load_small_max). It is also promised for VDDH steps of 0.5 V in 1 us anywhere in 3.0 to 5.5 V, at no load and 5 mA (rows line_step_min and line_step_max). The worst dip comes with 5 mA applied at tt and 3.0 V, where it leaves less than 20 mV to the bottom of the window (row load_apply_margin, listed in signoff/pending).
 
 | Step (from 0) | Edge | Added decoupling | VOUT range, tt | VOUT range, fast |
 |---|---|---|---|---|
-| 5 mA | 1 us | none | 1.6047 to 1.9811 V | 1.6126 to 2.0502 V |
-| 5 mA | 100 ns | none | 1.4758 to 2.0298 V | 1.4841 to 2.1282 V |
-| 5 mA | 10 ns | none | 1.3268 to 2.0455 V | |
-| 5 mA | 10 ns | 200 pF | 1.4283 to 2.0840 V | |
-| 5 mA | 10 ns | 1.6 nF | 1.5807 to 2.0522 V | |
-| 2 mA | 1 us | none | 1.6312 to 1.9586 V | 1.6384 to 2.0142 V |
-| 1 mA | 1 us | none | 1.6461 to 1.9394 V | 1.6528 to 1.9866 V |
+| 5 mA | 1 us | none | 1.6380 to 1.8759 V | 1.6573 to 1.9287 V |
+| 5 mA | 100 ns | none | 1.5155 to 2.0292 V | 1.5335 to 2.0856 V |
+| 5 mA | 10 ns | none | 1.3649 to 2.0448 V | |
+| 5 mA | 100 ns | 800 pF | 1.5873 to 1.9536 V | |
+| 5 mA | 100 ns | 1.6 nF | 1.6014 to 1.9301 V | |
+| 2 mA | 1 us | none | 1.6628 to 1.8721 V | 1.6789 to 1.9131 V |
+| 1 mA | 1 us | none | 1.6718 to 1.8740 V | 1.6831 to 1.9169 V |
 
-The figures come from `make sweeps` (doc/sweeps.md, run on commit e041be3), each the lowest and highest VOUT from the first edge to 40 us after the second. At tt a step of up to 2 mA over 1 us stays in the window, but at fast even 1 mA overshoots to 1.9866 V, so no step size is promised yet. No load change in these runs keeps VOUT in the window at every corner, so this revision promises the window for steady loads of 0 to 5 mA only (row vout_window). The function bench changes the load over 20 us and checks VOUT once it has settled, not during the change. More decoupling alone does not help enough, because the overshoot comes from the boost and not from the capacitor.
+The figures come from `make sweeps` (doc/sweeps.md, run on commit 7716b08), each the lowest and highest VOUT from the first edge to 40 us after the second. A 5 mA edge of 100 ns needs more than 1.6 nF beside the 200 pF: with 800 pF its release stays in the window, but its dip is still 19 mV short with 1.6 nF, and that much decoupling slows the recovery after a release to more than 40 us. For SRAM activity that switches 5 mA faster than 1 us, we recommend limiting the current step per microsecond in the SRAM's own sequencing (for example, enabling banks in turn).
+
+A full VDDH step from 3.0 to 5.5 V in 1 us is not covered. VOUT overshoots to 1.99 to 2.05 V on the way up, and on the way down it falls to 1.50 to 1.61 V at tt and fast and to 0.50 V at slow with 5 mA, where the reference core loses its current (doc/sweeps.md). Keep supply slopes below 0.5 V/us.
 
 ## Output noise
 
