@@ -93,4 +93,4 @@ The fault is in the boost paths rather than in the holds. An undervoltage path w
 
 ### Divider clamp forward-biased on VREF
 
-The upper clamp of vdc_refdiv was a p+ at VREFD in a well tied to VREF. When EN fell the core pulled VREF to 0 V first, and VREFD minus VREF peaked at 1.07 V for about 150 ns at slow and 3.0 V. The clamp is now a long NMOS diode from VREFD to VREF, which conducts through its channel. Its leakage is small against the divider's 0.22 uA. With 2.27 V on VREF, VREFD moves by 20 uV at fast against the old clamp (hand run of vdc_refdiv alone). en_fall_junction now covers every p+ region in a well tied to a signal: the test mux's VFB switch (p+ at VFB and MUXO) and its well selector (p+ at MUXO), and the PG follower (p+ at PG and VSS in its well on PG). vdc_inbuf's xenlp sits in a well on VOUT, which we count as the 1.8 V supply.
+The upper clamp of vdc_refdiv is a p+ at VREFD in a well tied to VREF. When EN falls the core pulls VREF to 0 V first, and VREFD minus VREF peaked at 1.07 V for about 150 ns at slow and 3.0 V. We replaced the clamp with a long NMOS diode from VREFD to VREF, which conducts through its channel and has no junction in a signal well. Its leakage is small against the divider's 0.22 uA (VREFD moved by 20 uV at fast in a hand run of vdc_refdiv alone). With it, however, the line bench's DC sweep at fast landed on single supply points with VREFD 5.7 mV low (46 mV of line change, against 5.3 mV on the other points), and an operating point at tt and 500 uA came out with VOUT at 1.6575 V, which gave the loop bench a phase margin of 38 degrees at the PG probe. NMOS diodes of 0.42/1, 0.42/8 and 1/4 um, and no upper clamp at all, did the same, while the p+ clamp gave a clean sweep. These are false solutions of the res_xhigh_po divider that the DC solver reaches through gmin stepping (see dc_convergence in signoff/pending), so the p+ clamp is back. en_fall_junction now covers every p+ region in a well tied to a signal: the test mux's VFB switch (p+ at VFB and MUXO) and its well selector (p+ at MUXO), the PG follower (p+ at PG and VSS in its well on PG), and this clamp. vdc_inbuf's xenlp sits in a well on VOUT, which we count as the 1.8 V supply.
