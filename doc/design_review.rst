@@ -385,9 +385,11 @@ otherwise, and the README's results table gives the figures of the final CI run.
      - The divider's upper clamp is a p+ at VREFD in a well on VREF, forward-biased by 1.07 V for
        about 150 ns when the core pulls VREF to 0 V.
      - moderate
-     - The clamp is a long NMOS diode, and en_fall_junction covers every p+ in a well tied to a
-       signal.
-     - ``en_fall`` (row ``en_fall_junction``)
+     - Not fixed. en_fall_junction now covers every p+ in a well tied to a signal, this clamp
+       included. An NMOS diode in its place removed the junction, but the DC sweeps then landed
+       on false divider states (46 mV of line change at fast), so the p+ clamp stays and the row
+       is listed.
+     - ``en_fall`` (row ``en_fall_junction``), listed in ``signoff/pending``
    * - 11
      - The test sink row reads the VDDH current with the sink on minus off, 1.07 times the sink,
        so at slow the switch carries 0.85 mA while the row read 0.91 mA.
