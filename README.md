@@ -84,7 +84,7 @@ The missed rows are listed in signoff/pending with their reasons, together with 
 
 TEST_EN must stay low while VDDH ramps, while EN is low, and until 50 us after both VDDH and EN are up. The controller runs from VOUT, so before then its flops may hold any state, and only TEST_EN low clears them.
 
-While EN is low the pass device, the bias and the overload paths are off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF at no load) and through the load. We chose this so that the SRAM is not dumped through a switch and keeps its supply through a short EN glitch. An SRAM that must lose its contents on disable needs a discharge of its own. Note that the restart after a short EN low pulse is not clean yet. In the CI run of commit e041be3 (the results table above, schematic), EN low for 300 ns at no load let VOUT dip to 1.4628 V (slow, 3.0 V) and peak at 2.0241 V (tt, 5.5 V), and the overvoltage shunt fired with up to 1413.1 uA (tt, 5.5 V). These are rows en_fall_vout, en_fall_peak and en_fall_shunt. Keep EN static while the SRAM holds data until this is fixed (signoff/pending lists it).
+When EN falls, the loop keeps regulating on its held reference and a local bias drawn from VOUT for a ride-through time of 8.6 to 19 us (hand runs, doc/notes/en_restart.md), so a short EN glitch leaves the SRAM supplied. After that the pass device, the bias and the overload paths are off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF at no load) and through the load. We chose this so that the SRAM is not dumped through a switch. An SRAM that must lose its contents on disable needs a discharge of its own. When EN rises after a longer low time, the loop restarts from the decayed VOUT and ramps it back with the reference. In the CI run of commit d7837e1 (schematic), a 300 ns EN low pulse kept VOUT between 1.7020 and 1.8161 V and pulses of 3 us and 30 us between 1.7050 and 1.8168 V (the floor read only while VOUT was still regulated), and the overvoltage shunt stayed below 0.35 uA at every corner and at 3.0 and 5.5 V (rows en_fall_* and en_restart_*).
 
 ## Test mode
 
