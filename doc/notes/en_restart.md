@@ -35,20 +35,22 @@ A node of the first kind that is released early fights the park on amp, which is
 
 ## Results
 
-All figures are from the schematic, `signoff sim` of each bench at each corner on commit e134bde. Each row covers 3.0 and 5.5 V, and the worse of the two is given.
+The final figures are from the CI run of commit d7837e1, with the reworked undervoltage boost of doc/notes/vdc_ea.md and the p+ divider clamp (schematic with the extracted core). Each row covers 3.0 and 5.5 V, and the worse of the two is given.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| en_fall_vout (300 ns pulse) | at least 1.62 V | 1.714 V | 1.767 V | 1.746 V |
-| en_fall_peak | at most 1.98 V | 1.747 V | 1.809 V | 1.784 V |
-| en_fall_shunt | at most 10 uA | 0.055 uA | 0.070 uA | 0.053 uA |
-| en_fall_junction | at most 0.3 V | 0 V (0.77 V reverse) | 0 V (0.70 V reverse) | 0 V (0.73 V reverse) |
-| en_fall_lift | at most 20 mV | 3.6 mV | 4.8 mV | 6.3 mV |
-| en_restart_vout (3 us pulse) | at least 1.62 V | 1.717 V | 1.767 V | 1.745 V |
-| en_restart_peak (3 us and 30 us) | at most 1.98 V | 1.748 V | 1.809 V | 1.784 V |
-| en_restart_shunt (3 us and 30 us) | at most 10 uA | 1394 uA | 2016 uA | 413 uA |
+| en_fall_vout (300 ns pulse) | at least 1.62 V | 1.7020 V | 1.7627 V | 1.7314 V |
+| en_fall_peak | at most 1.98 V | 1.7506 V | 1.8161 V | 1.7906 V |
+| en_fall_shunt | at most 10 uA | 0.035 uA | 0.0009 uA | 0.053 uA |
+| en_fall_junction | at most 0.3 V | 0.978 V | 1.082 V | 0.807 V |
+| en_fall_lift | at most 20 mV | 3.7 mV | 4.6 mV | 15.5 mV |
+| en_restart_vout (3 us pulse) | at least 1.62 V | 1.7050 V | 1.7631 V | 1.7260 V |
+| en_restart_peak (3 us and 30 us) | at most 1.98 V | 1.7524 V | 1.8168 V | 1.7907 V |
+| en_restart_shunt (3 us and 30 us) | at most 10 uA | 0.035 uA | 0.0009 uA | 0.34 uA |
 
-The shunt figures of en_restart all come from the restart after the 30 us pulse, and VOUT had decayed to between 0.90 V (fast, 3.0 V) and 1.47 V (slow, 5.5 V) when EN rose. The same run of commit e134bde met startup, startup_peak, startup_final, enable_peak and enable_vref_peak at every corner, and iq reads 52.72 uA at tt against 52.60 uA for the vdc_ea of commit a39e852 in the same deck.
+The junction figure is the divider clamp's (see below). Every other p+ in a signal well stays reverse-biased.
+
+On commit e134bde, with the undervoltage boost of commit a39e852, `signoff sim` of the same benches gave en_fall_vout 1.714 V (tt), 1.767 V (slow) and 1.746 V (fast), a junction of 0 V with the NMOS clamp, and en_restart_shunt of 1394 uA (tt), 2016 uA (slow) and 413 uA (fast) after the 30 us pulse, where VOUT had decayed to between 0.90 V (fast, 3.0 V) and 1.47 V (slow, 5.5 V) when EN rose. The same run met startup, startup_peak, startup_final, enable_peak and enable_vref_peak at every corner, and iq read 52.72 uA at tt against 52.60 uA for the vdc_ea of commit a39e852 in the same deck.
 
 The ride-through time, read from park in hand runs of the 30 us pulse on the same netlist, is 8.6 us at fast and 3.0 V and 19.2 us at slow and 5.5 V. In hand runs of the 300 ns pulse on the netlist just before commit 859ba00, which had the same timer, ok rose 1.0 us (fast, 5.5 V) to 7.9 us (slow, 3.0 V) after EN.
 
@@ -90,6 +92,8 @@ After 30 us of EN low the pass drive is parked and VOUT has decayed to 0.90 to 1
 | refh capacitor 4 pF instead of 1 pF | 1.742 V, 1048 uA | the soft start takes longer, and VOUT before the pulse had not settled at 65 us, so it was dropped |
 
 The fault is in the boost paths rather than in the holds. An undervoltage path whose current grows with the error instead of tripping at a dead zone would walk amp down without the overshoot, and so would a sequencer that brings amp close to its working point before the boosts are armed. The second needs a release after ok, which the one-signal rule above rules out, so the row stays pending until the boost paths are reworked.
+
+With the reworked boost the restart after 30 us no longer fires the shunt. The pass gate copy turns the pass device on as soon as the boost is armed, and the amp copy, behind its larger drain, no longer walks amp through the dead band faster than VOUT can follow. In the CI run of commit d7837e1 the shunt peaks at 0.34 uA (fast, 3.0 V) and VOUT at 1.8168 V (slow, 3.0 V).
 
 ### Divider clamp forward-biased on VREF
 
