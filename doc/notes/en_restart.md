@@ -93,7 +93,7 @@ After 30 us of EN low the pass drive is parked and VOUT has decayed to 0.90 to 1
 
 The fault is in the boost paths rather than in the holds. An undervoltage path whose current grows with the error instead of tripping at a dead zone would walk amp down without the overshoot, and so would a sequencer that brings amp close to its working point before the boosts are armed. The second needs a release after ok, which the one-signal rule above rules out, so the row stays pending until the boost paths are reworked.
 
-With the reworked boost the restart after 30 us no longer fires the shunt. The pass gate copy turns the pass device on as soon as the boost is armed, and the amp copy, behind its larger drain, no longer walks amp through the dead band faster than VOUT can follow. In the CI run of commit d7837e1 the shunt peaks at 0.34 uA (fast, 3.0 V) and VOUT at 1.8168 V (slow, 3.0 V).
+With the reworked boost, whose amp side has half the outputs and whose PG side turns the pass device on directly, the restart after 30 us no longer fires the shunt. We did not probe the inner nodes of these runs to confirm which part of the change does it. In the CI run of commit d7837e1 the shunt peaks at 0.34 uA (fast, 3.0 V) and VOUT at 1.8168 V (slow, 3.0 V).
 
 ### Divider clamp forward-biased on VREF
 
