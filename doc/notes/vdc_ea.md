@@ -199,7 +199,7 @@ Moving half of the boost onto PG removed the overshoot. PG is held by the follow
 
 The common-gate fast path is the textbook answer for this edge, a device whose source is VOUT and whose gate is held on a capacitor, so that its current grows exponentially as VOUT falls. Its idle current flows into VOUT, which takes it from the pass device, and its replica did not hold that current: at ss, 5.5 V and -40 C the version sized for 1 uA at tt drew 2.2 uA and the one sized for 2 uA drew 4.4 uA of the follower's 6 uA, because the replica runs at a drain voltage of about 0.9 V and the device at 2.8 V. At 4 uA and the fast corner it pushed more current into VOUT than the divider draws, and the loop lost regulation (VOUT 1.869 V with the pass device off). Halving the uv_m drain moved the mirror's idle current to 80 % of the drain, so a 3-sigma sample would idle with the boost on, which the notes below already found once. A smaller dead zone or a shorter clamp failed in the same way or on the line change.
 
-With the final cells, `signoff sim` of the load-step bench gives 1.6486 V while the load comes on, 1.7431 V at most while it is held and 1.8758 V after the release at tt (2 ns step, schematic with the extracted core). The figures of every corner are in the results below.
+With the final cells, the CI run of commit d7837e1 reads 1.6378 V while the load comes on, 1.7431 V at most while it is held and 1.8759 V after the release at tt, 1.6858 V at slow, 1.6573 V at fast and 1.6349 V at fast and 3.0 V (2 ns step, schematic with the extracted core). The README's results table has every row.
 
 ### Supply ripple passed through at 5 mA
 
