@@ -100,7 +100,7 @@ The quiescent current is taken from a transient with test mode off. The drawn co
 
 ## Typical curves
 
-The curves are drawn by `make plots` (scripts/datasheet_plots.py) from the tables that the same sign-off run left in its run folders, except where a caption names the sweeps. They are generated files.
+The curves are drawn by `make plots` (scripts/datasheet_plots.py) from the tables that a sign-off run left in its run folders. They are generated files. All but one come from the CI run of commit d7837e1. The trimmed VOUT against temperature comes from the earlier CI run of commit e041be3 and the sweeps of commit ae63afa, whose error amplifier was the one before the load-step rework, and was not redrawn.
 
 ![VREF against temperature](datasheet/vref_temperature.png)
 
@@ -120,7 +120,7 @@ VOUT as VDDH ramps from 0 V to 3.0 V (solid) and to 5.5 V (dashed) in 10 us, wit
 
 ![Load step](datasheet/load_step.png)
 
-VOUT as 5 mA is applied over 1 us at 70 us and removed over 1 us at 110 us, with trim code 8, 200 pF and a 2 ns time step. The grey lines are the window. The spike at 70 us is the dip and overshoot described under load steps.
+VOUT as 5 mA is applied over 1 us at 70 us and removed over 1 us at 110 us, with trim code 8, 200 pF and a 2 ns time step. The grey lines are the window. The dip at 70 us and the overshoot at 110 us are described under load steps.
 
 ![Loop gain](datasheet/loop_gain.png)
 
