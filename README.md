@@ -85,7 +85,7 @@ The table is from `.ci/run` on a clean clone of commit d7837e1 (2026-12-26), whi
 | load_peak_margin | at most 1.96 V | 1.8079 V | slow vdd=5.5 | met on the schematic |
 | load_release_margin | at most 1.96 V | 1.9441 V | fast vdd=3.0 | met on the schematic |
 
-Every load, supply-step, small-load and phase-margin row is met at every corner, and so is every EN row but en_fall_junction. The missed rows are listed in signoff/pending with their reasons, together with the two stretch rows. load_apply_margin is the 20 mV margin that the load-step design aims at inside the window, and the dip at tt and 3.0 V leaves only 2.9 mV of it. psrr_peak is VDDH ripple passed to VOUT amplified by up to 0.21 dB at 5 mA above 300 kHz. en_fall_junction is the reference divider's upper clamp, a p+ junction that is forward-biased for a moment when EN falls. line_reg_mismatch misses in two mismatch samples, where the DC sweep lands on a false state of the resistor model at single supply points (doc/notes/en_restart.md). The reworked loop is described in doc/notes/vdc_ea.md and the restart in doc/notes/en_restart.md.
+Every load, supply-step, small-load and phase-margin row is met at every corner, and so is every EN row but en_fall_junction. The missed rows are listed in signoff/pending with their reasons, together with the two stretch rows. load_apply_margin is the 20 mV margin that the load-step design aims at inside the window, and the dip at tt and 3.0 V, 1.6229 V, is only 2.9 mV inside the limit. psrr_peak is VDDH ripple passed to VOUT amplified by up to 0.21 dB at 5 mA above 300 kHz. en_fall_junction is the reference divider's upper clamp, a p+ junction that is forward-biased for a moment when EN falls. line_reg_mismatch misses in two mismatch samples, where the DC sweep lands on a false state of the resistor model at single supply points (doc/notes/en_restart.md). The reworked loop is described in doc/notes/vdc_ea.md and the restart in doc/notes/en_restart.md.
 
 ## Ports
 
