@@ -150,7 +150,7 @@ EN high turns the converter on, and VOUT comes up as in the start-up curve once 
 
 EN low clears the controller at once. The regulation loop rides through for 8.6 to 19 us on its held reference and a local bias drawn from VOUT, so a short EN glitch does not disturb the SRAM. A 300 ns low pulse keeps VOUT between 1.7020 and 1.8161 V, and pulses of 3 us and 30 us between 1.7050 and 1.8168 V, with the overvoltage shunt below 0.35 uA (rows en_fall_vout, en_fall_peak, en_fall_shunt, en_restart_vout, en_restart_peak and en_restart_shunt, CI run of commit d7837e1, no load). After the ride-through time the pass device, the bias and the overload paths turn off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF with no load) and through the load, so the SRAM is never dumped through a switch. An SRAM that must lose its contents on disable needs a discharge of its own. When EN rises after that, the loop restarts from the decayed VOUT and ramps it back with the reference, without overshoot.
 
-The step of the amplifier output when the pass drive parks lifts VOUT by at most 15.7 mV (row en_fall_lift). Note that when EN falls, the reference divider's upper clamp is forward-biased for a moment (row en_fall_junction, up to 1.08 V at slow and 5.5 V, listed in signoff/pending).
+The step of the amplifier output when the pass drive parks lifts VOUT by at most 15.5 mV (row en_fall_lift). Note that when EN falls, the reference divider's upper clamp is forward-biased for a moment (row en_fall_junction, up to 1.08 V at slow and 5.5 V, listed in signoff/pending).
 
 ## Trim procedure
 
