@@ -324,7 +324,7 @@ otherwise, and the README's results table gives the figures of the final CI run.
      - serious
      - Half of the boost now pulls PG directly, behind a smaller drain, and the other half moves
        amp. The detector pair's VFB side draws its current from VOUT, which raises the pass
-       device's idle current. load_apply reads 1.6378 V at tt, 1.6350 V at fast and 3.0 V, and the
+       device's idle current. load_apply reads 1.6378 V at tt, 1.6349 V at fast and 3.0 V, and the
        highest VOUT while the load is held is the regulated value. The dip is short of the 20 mV
        margin at tt and at fast and 3.0 V.
      - ``load_step`` (rows ``load_apply``, ``load_apply_hot``, ``load_apply_peak``,
@@ -353,13 +353,13 @@ otherwise, and the README's results table gives the figures of the final CI run.
        300 kHz at 5 mA.
      - minor
      - The no-load peak is gone with case 1's changes. The 5 mA peak comes from the inner loop
-       that the Miller capacitor closes, and six changes tried left it at +0.14 dB or more.
+       that the Miller capacitor closes, and six changes tried left it at +0.10 dB or more (tt, 5 mA).
      - ``psrr`` (row ``psrr_peak``), listed in ``signoff/pending``
    * - 6
      - A bias that follows the load moves the poles, and the margin was read only at 0 and 5 mA.
      - minor
-     - Phase margin is read at 50 uA and 500 uA as well (74 to 90 degrees at the three corners in
-       runs of the loop deck by hand).
+     - Phase margin is read at 50 uA and 500 uA as well (83.6 degrees at worst in the CI run of
+       commit d7837e1).
      - ``loop`` (row ``loop_pm_mid``)
    * - 7
      - The holds released at two thresholds of bias_ok, so uv_m charged against the amp hold and

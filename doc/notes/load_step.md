@@ -16,4 +16,4 @@ With the 2 ns step, load_apply is missed at tt (1.6044 V) and at fast (1.6123 V)
 
 ## Rework of the undervoltage boost
 
-The boost was reworked as doc/notes/vdc_ea.md ("Load applied in 1 us") describes. Half of it now pulls PG directly and half moves amp, and the detector pair's VFB side draws its current from VOUT. With the 2 ns step, `signoff sim` of this bench on the final cells reads 1.6378 V at tt, 1.6858 V at slow and 1.6573 V at fast while the load comes on (1.6350 V at fast and 3.0 V), and the highest VOUT while the load is held is the regulated value at every corner, so the relaxation cycle is gone. The dip still comes within 20 mV of the window at tt and at fast and 3.0 V, which the project row load_apply_margin records.
+The boost was reworked as doc/notes/vdc_ea.md ("Load applied in 1 us") describes. Half of it now pulls PG directly and half moves amp, and the detector pair's VFB side draws its current from VOUT. With the 2 ns step, the CI run of commit d7837e1 reads 1.6378 V at tt, 1.6858 V at slow and 1.6573 V at fast while the load comes on (1.6349 V at fast and 3.0 V), and the highest VOUT while the load is held is the regulated value at every corner, so the relaxation cycle is gone. The dip still comes within 20 mV of the window at tt and at fast and 3.0 V, which the project row load_apply_margin records.

@@ -108,4 +108,4 @@ The row second_state_exit starts the whole macro in that state at every corner, 
 
 ## VREF lost on a fast supply fall
 
-VDDH falling from 5.5 to 3.0 V in 1 us at ss and -40 C took VREF from 2.30 to 1.29 V over 11 us, and VOUT stayed below 1.62 V for 16 us at no load and 21 us at 5 mA (down to 0.495 V at 5 mA in a run that starts from the operating point at 3.0 V and steps up and back, schematic of vdc_ea with the extracted core). The PMOS mirror gates (pgate) and the cascode gates (pcasc) have most of their capacitance to ground, through the resistor strips and the wiring, so they lag a falling VDDH. The mirrors then lose their VSG, the beta-multiplier's current collapses, and the start-up has to restart it. Two MIM capacitors from VDDH to pgate and to pcasc (30 x 30 um, about 1.8 pF each) make both gates ride on the supply. With the drawn capacitors in the extracted core, the same deck keeps VOUT at or above 1.636 V at 5 mA and 1.682 V at no load through the 2.5 V fall. On the way, either capacitor alone (1 pF) gave 1.194 V (pgate) and 1.533 V (pcasc), and 1 pF each gave 1.616 V. The capacitors add nothing at DC, and ref_drift_extracted reads 147.99 ppm/C at fast as before.
+VDDH falling from 5.5 to 3.0 V in 1 us at ss and -40 C took VREF from 2.30 to 1.29 V over 11 us, and VOUT stayed below 1.62 V for 16 us at no load and 21 us at 5 mA (down to 0.495 V at 5 mA in a run that starts from the operating point at 3.0 V and steps up and back, schematic of vdc_ea with the extracted core). The PMOS mirror gates (pgate) and the cascode gates (pcasc) have most of their capacitance to ground, through the resistor strips and the wiring, so they lag a falling VDDH. The mirrors then lose their VSG, the beta-multiplier's current collapses, and the start-up has to restart it. Two MIM capacitors from VDDH to pgate and to pcasc (30 x 30 um, about 1.8 pF each) make both gates ride on the supply. With the drawn capacitors in the extracted core, the same deck keeps VOUT at or above 1.636 V at 5 mA and 1.682 V at no load through the 2.5 V fall. On the way, either capacitor alone (1 pF) gave 1.194 V (pgate) and 1.533 V (pcasc), and 1 pF each gave 1.616 V. The capacitors add nothing at DC, and ref_drift_extracted read 147.99 ppm/C at fast as before. They were taken out again, because with them VREF overshot by 33 % (fast) to 61 % (slow) when EN rose at 5.5 V (row enable_vref_peak, at most 5 %), and start-up at slow, 3.0 V and no load took 46.3 us against 39.7 us without them (CI run of commit d7837e1). Either capacitor alone, and 1 pF each, overshot as well (8 to 49 %). The extra charge on pgate and the slow settling of pcasc through the bias resistors upset the start-up kick, and a start-up that tolerates them is not designed yet. The fast supply fall therefore still takes VREF down at slow (doc/sweeps.md, "Supply steps").

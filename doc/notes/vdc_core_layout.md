@@ -110,7 +110,7 @@ While the core was being drawn, the start-up chain gained an enable switch at it
 
 ### Supply-edge capacitors
 
-The two 30 x 30 um MIM capacitors that hold pgate and pcasc to VDDH sit side by side below the VREF hold, with their top plates reached by metal4 strips from two tracks above and their bottom plates through the generator's metal4 strip on the right side to a VDDH track below. The first drawing asked the generator for 32 x 32 um, which it clamps to 30 um, and placed the strips for that size, so both plates were left open (LVS) and the bottom-plate strips came within 0.4 um of the plate's metal4 (m4.5ab). The schematic and the drawing now both use 30 um, and the core grew from 32,927 to 36,238 um2.
+The two 30 x 30 um MIM capacitors that held pgate and pcasc to VDDH in one revision sat side by side below the VREF hold, with their top plates reached by metal4 strips from two tracks above and their bottom plates through the generator's metal4 strip on the right side to a VDDH track below. The first drawing asked the generator for 32 x 32 um, which it clamps to 30 um, and placed the strips for that size, so both plates were left open (LVS) and the bottom-plate strips came within 0.4 um of the plate's metal4 (m4.5ab). With both at 30 um the core passed DRC and LVS and grew from 32,927 to 36,238 um2. The capacitors were then taken out of the schematic and the script again (doc/notes/vdc_core.md), and the drawn core is back at 32,927 um2.
 
 ## Planted fault
 

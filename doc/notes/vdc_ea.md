@@ -23,7 +23,7 @@ Three paths act only outside a dead zone, so the small-signal loop does not see 
 
 The overvoltage path compares VFB with VREFD against a dead zone near 5 % and, when it trips, lifts amp and PG and turns on the VOUT shunt. It is unchanged from the first cut.
 
-The undervoltage path is a plain pair with two VFB devices and one reference device on an 8 uA tail. The reference side is compared with a 3.5 uA dead-zone source, so the path trips when VFB falls below the reference by nUT ln(1.56), about 16 mV at 27 C and 21 mV at 125 C. The two VFB devices take their current from VOUT rather than VDDH, so the pass device idles at about 15 uA instead of 10 uA at no load, at no cost in quiescent current. Above the trip the detector current is copied twice:
+The undervoltage path is a plain pair with two VFB devices and one reference device on an 8 uA tail. The reference side is compared with a 3.5 uA dead-zone source, so the path trips when VFB falls below the reference by nUT ln(1.56), about 16 mV at 27 C and 21 mV at 125 C. The two VFB devices take their current from VOUT rather than VDDH, so at no load the pass device carries about 5 uA more than the divider's 10 uA (the pair's share of the tail, not measured separately), at no cost in quiescent current. Above the trip the detector current is copied twice:
 
 - onto amp, mirrored by 4 into uv_m and by 8 out of amp, behind the 1 uA drain Xuv_drain. The drain keeps the mirror's idle current (about 40 % of it at 27 C, twice that at 3 sigma) away from amp, where any current is an input offset of the OTA. This copy moves amp, so it carries the lasting part of a load change.
 - onto PG, mirrored by 4 into uv_p and by 8 out of PG, behind a drain of only 0.25 uA. It answers about 20 ns sooner and turns the pass device on within tens of ns. Its idle current only trims the follower's bias, which the loop absorbs after the OTA's gain, and it cannot overshoot, because PG returns to the follower once the trip ends.
@@ -195,7 +195,7 @@ We tried the changes below with a short deck that starts from the operating poin
 | and six outputs on amp | 1.6373 V | 1.7643 V | 1.6346 V | no |
 | and a 10 uA detector tail | 1.6373 V | 1.7467 V | 1.6335 V | no |
 
-Moving half of the boost onto PG removed the overshoot. PG is held by the follower, so a current pulled from it turns the pass device on at once and leaves no lasting charge behind, while the half on amp carries the lasting part of the change. Taking the detector pair's current from VOUT raised the pass device's idle current by half and gained 8 to 12 mV. The PG copy needs no drain of its own as far as accuracy goes, but without one its idle current at ss, 5.5 V and -40 C took the follower's bias from 6.0 to 1.6 uA, and with eight outputs it cut the follower off and the loop lost PG. A 0.25 uA drain kept the follower at 5.9 uA in an operating point there, but after a start-up at ss and 5.5 V the PG copy took the whole follower bias before the amp side tripped. VOUT then sat 20 mV low, at the dead zone, while the OTA alone walked amp down from VDDH, still unsettled 120 us after the ramp began. With a 0.5 uA drain the PG copy can sink at most about 4 uA before the amp side trips, against the follower's 6 uA at ss, and the same start-up settles at 1.798 V in 35.6 us. The last rows of the table were run on the cells with the restart holds of doc/notes/en_restart.md.
+Moving half of the boost onto PG removed the overshoot. PG is held by the follower, so a current pulled from it turns the pass device on at once and leaves no lasting charge behind, while the half on amp carries the lasting part of the change. Taking the detector pair's current from VOUT raised the pass device's idle current by about 5 uA and gained 6 to 13 mV. The PG copy needs no drain of its own as far as accuracy goes, but without one its idle current at ss, 5.5 V and -40 C took the follower's bias from 6.0 to 1.6 uA, and with eight outputs it cut the follower off and the loop lost PG. A 0.25 uA drain kept the follower at 5.9 uA in an operating point there, but after a start-up at ss and 5.5 V the PG copy took the whole follower bias before the amp side tripped. VOUT then sat 20 mV low, at the dead zone, while the OTA alone walked amp down from VDDH, still unsettled 120 us after the ramp began. With a 0.5 uA drain the PG copy can sink at most about 4 uA before the amp side trips, against the follower's 6 uA at ss, and the same start-up settles at 1.798 V in 35.6 us. The last rows of the table were run on the cells with the restart holds of doc/notes/en_restart.md.
 
 The common-gate fast path is the textbook answer for this edge, a device whose source is VOUT and whose gate is held on a capacitor, so that its current grows exponentially as VOUT falls. Its idle current flows into VOUT, which takes it from the pass device, and its replica did not hold that current: at ss, 5.5 V and -40 C the version sized for 1 uA at tt drew 2.2 uA and the one sized for 2 uA drew 4.4 uA of the follower's 6 uA, because the replica runs at a drain voltage of about 0.9 V and the device at 2.8 V. At 4 uA and the fast corner it pushed more current into VOUT than the divider draws, and the loop lost regulation (VOUT 1.869 V with the pass device off). Halving the uv_m drain moved the mirror's idle current to 80 % of the drain, so a 3-sigma sample would idle with the boost on, which the notes below already found once. A smaller dead zone or a shorter clamp failed in the same way or on the line change.
 
