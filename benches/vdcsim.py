@@ -48,11 +48,11 @@ class Corner:
         holds drawn lengths, which stand for 25 C. Extra netlists always hold drawn lengths.
         """
         source_temp_c = self.temp if source_temp_c is None else source_temp_c
-        text, count = xhigh_repair.repair(inline(self.netlist), temp_c, self.xhigh_rs, from_temp_c=source_temp_c)
+        text, count = xhigh_repair.repair(inline(self.netlist), temp_c, from_temp_c=source_temp_c)
         if count == 0:
             raise BenchError(f"{self.netlist} holds no res_xhigh_po to restamp")
         for path in extra:
-            more, more_count = xhigh_repair.repair(inline(path), temp_c, self.xhigh_rs)
+            more, more_count = xhigh_repair.repair(inline(path), temp_c)
             if more_count == 0:
                 raise BenchError(f"{path} holds no res_xhigh_po to restamp")
             text += more

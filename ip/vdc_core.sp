@@ -56,8 +56,9 @@ xm7a p7 pgate VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=
 xm7b p7 pgate VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm11a VREF pcasc p7 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm11b VREF pcasc p7 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* W/L 0.23 gives equal VREF at -40 C and 125 C
-xm13 VREF VREF n8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.15 l=5 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+* W/L 0.20: its overdrive, which rises with I_ref/(mu R), offsets the two thresholds' fall
+* against the kit's res_xhigh_po slope; 5.7 um keeps VREF at the fast corner's 125 C level
+xm13 VREF VREF n8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.15 l=5.7 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 * W/L 20, near threshold at 2 uA
 xm8 n8 n8 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * VREF hold, about 0.5 pF

@@ -275,7 +275,7 @@ mos_row centroid4 {
 # corner, so M8 stays one device as in the schematic.
 mos_row vref {
     {xm8 n 40 2 {n8 n8 VSS}}
-    {xm13 n 1.15 5 {VREF VREF n8}}
+    {xm13 n 1.15 5.7 {VREF VREF n8}}
     {xm18 n 0.42 4 {ksource ksource VSS}}
 }
 

@@ -26,17 +26,17 @@ def lengths(text):
 
 def test_drawn_lengths_restamped_from_25c(tmp_path):
     corner = corner_for(tmp_path, CASES / "xhigh_two.sp")
-    # factor at 125 C with 2300 ohm/sq: 1 - 2.62e-3 * 100 + 2.7e-6 * 100^2 = 0.765
-    expected = [(35 - 0.0592) * 0.765 + 0.0592, (7.0592 - 0.0592) * 0.765 + 0.0592]
+    # factor at 125 C: 1 - 1.47e-3 * 100 + 2.7e-6 * 100^2 = 0.880
+    expected = [(35 - 0.0592) * 0.880 + 0.0592, (7.0592 - 0.0592) * 0.880 + 0.0592]
     assert lengths(corner.netlist_at(125, 25).read_text()) == pytest.approx(expected, rel=1e-6)
-    # taken as stamped for the corner's -40 C (factor 1.1817), the same file ends up shorter still
+    # taken as stamped for the corner's -40 C (factor 1.10696), the same file ends up shorter still
     from_corner = lengths(corner.netlist_at(125).read_text())
-    assert from_corner[0] == pytest.approx((35 - 0.0592) * 0.765 / 1.1817 + 0.0592, rel=1e-4)
+    assert from_corner[0] == pytest.approx((35 - 0.0592) * 0.880 / 1.10696 + 0.0592, rel=1e-4)
 
 
 def test_extra_schematic_is_taken_at_drawn_lengths(tmp_path):
     cold = tmp_path / "cold.sp"
-    cold.write_text(vdcsim.xhigh_repair.repair((CASES / "drift" / "core_only.spice").read_text(), -40, 2300)[0])
+    cold.write_text(vdcsim.xhigh_repair.repair((CASES / "drift" / "core_only.spice").read_text(), -40)[0])
     corner = corner_for(tmp_path, cold)
     text = corner.netlist_at(25, None, [CASES / "drift" / "refdiv.sp"]).read_text()
     assert lengths(text) == pytest.approx([25.5, 489.6448, 909.2896], rel=1e-6)

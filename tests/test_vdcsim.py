@@ -108,7 +108,7 @@ def test_corner_requires_its_settings(tmp_path):
 
 
 def test_netlist_at_restamps_through_includes(tmp_path):
-    (tmp_path / "cold.sp").write_text(vdcsim.xhigh_repair.repair((CASES / "xhigh_two.sp").read_text(), -40, 2300)[0])
+    (tmp_path / "cold.sp").write_text(vdcsim.xhigh_repair.repair((CASES / "xhigh_two.sp").read_text(), -40)[0])
     (tmp_path / "cells.spice").write_text(f'.include "{tmp_path / "cold.sp"}"\n')
     (tmp_path / "header.spice").write_text("* header\n")
     corner = vdcsim.Corner({"SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "3.0", "SIGNOFF_TEMP": "-40",

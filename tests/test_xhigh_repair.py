@@ -17,54 +17,54 @@ def lengths(text, name):
     return float(re.search(r"l=([0-9.eE+-]+)", line).group(1))
 
 
-def test_factor_at_known_corners():
-    assert xhigh_repair.factor(25, 2000) == pytest.approx(1.0, abs=1e-12)
-    assert xhigh_repair.factor(-40, 2300) == pytest.approx(1.1817, abs=5e-4)
-    # the card's formula gives 0.7950 here, which is 0.7946 to within rounding of tc1
-    assert xhigh_repair.factor(125, 1700) == pytest.approx(0.7946, abs=5e-4)
+def test_factor_at_known_temperatures():
+    # the body's line of the card: tc1 = -1.47e-3, tc2 = 2.7e-6 about 25 C
+    assert xhigh_repair.factor(25) == pytest.approx(1.0, abs=1e-12)
+    assert xhigh_repair.factor(-40) == pytest.approx(1 + 1.47e-3 * 65 + 2.7e-6 * 65 ** 2, rel=1e-9)
+    assert xhigh_repair.factor(-40) == pytest.approx(1.1070, abs=5e-5)
+    assert xhigh_repair.factor(125) == pytest.approx(0.8800, abs=5e-5)
 
 
-def test_factor_moves_the_right_way():
-    cold, hot = xhigh_repair.factor(-40, 2000), xhigh_repair.factor(125, 2000)
-    assert cold > 1.0 > hot
-    assert xhigh_repair.factor(125, 2300) < xhigh_repair.factor(125, 1700)
+def test_factor_slope_is_the_cards_tc1():
+    assert (xhigh_repair.factor(25.5) - xhigh_repair.factor(24.5)) == pytest.approx(-1.47e-3, rel=1e-6)
+    assert xhigh_repair.factor(-40) > 1.0 > xhigh_repair.factor(125)
 
 
 def test_only_the_body_scales():
-    assert xhigh_repair.scaled_length(0.0592 + 10, -40, 2300) == pytest.approx(0.0592 + 11.817, abs=5e-3)
+    assert xhigh_repair.scaled_length(0.0592 + 10, -40) == pytest.approx(0.0592 + 11.070, abs=5e-4)
     with pytest.raises(xhigh_repair.RepairError):
-        xhigh_repair.scaled_length(0.05, 27, 2000)
+        xhigh_repair.scaled_length(0.05, 27)
 
 
 def test_each_resistor_in_both_orders():
     text = (CASES / "xhigh_two.sp").read_text()
-    new, count = xhigh_repair.repair(text, -40, 2300)
+    new, count = xhigh_repair.repair(text, -40)
     assert count == 2
-    f = xhigh_repair.factor(-40, 2300)
+    f = xhigh_repair.factor(-40)
     assert lengths(new, "xr1") == pytest.approx((35 - 0.0592) * f + 0.0592, rel=1e-5)
     assert lengths(new, "xr2") == pytest.approx(7 * f + 0.0592, rel=1e-5)
     assert lengths(new, "xr3") == 20
 
     swapped = text.replace("xr1 A B", "xr9 A B").replace("xr2 B C", "xr1 B C").replace("xr9 A B", "xr2 A B")
-    new, count = xhigh_repair.repair(swapped, -40, 2300)
+    new, count = xhigh_repair.repair(swapped, -40)
     assert lengths(new, "xr2") == pytest.approx((35 - 0.0592) * f + 0.0592, rel=1e-5)
     assert lengths(new, "xr1") == pytest.approx(7 * f + 0.0592, rel=1e-5)
 
 
 def test_room_temperature_leaves_lengths():
-    new, _ = xhigh_repair.repair((CASES / "xhigh_two.sp").read_text(), 25, 2000)
+    new, _ = xhigh_repair.repair((CASES / "xhigh_two.sp").read_text(), 25)
     assert lengths(new, "xr1") == pytest.approx(35, rel=1e-6)
 
 
 @pytest.mark.parametrize("case", ["xhigh_garbled.sp", "xhigh_no_length.sp", "xhigh_unbalanced.sp"])
 def test_garbled_netlist_fails(case, tmp_path):
     with pytest.raises(xhigh_repair.RepairError):
-        xhigh_repair.stamp(CASES / case, tmp_path / "out.sp", -40, 2300)
+        xhigh_repair.stamp(CASES / case, tmp_path / "out.sp", -40)
 
 
 def test_missing_netlist_fails_on_the_command_line(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "xhigh_repair.py"), "stamp",
-                             "--temp", "27", "--rs", "2000", str(tmp_path / "none.sp"), str(tmp_path / "o.sp")],
+                             "--temp", "27", str(tmp_path / "none.sp"), str(tmp_path / "o.sp")],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "no netlist" in result.stderr
@@ -84,19 +84,19 @@ def test_corner_netlists(tmp_path):
     assert lengths(cold, "xr1") > 35 > lengths(hot, "xr1")
 
 
-def test_corner_without_sheet_fails(tmp_path):
+def test_corner_without_temperature_fails(tmp_path):
     limits = tmp_path / "limits.toml"
-    limits.write_text('[[corner]]\nname = "cold"\ntemp = -40\n')
+    limits.write_text('[[corner]]\nname = "cold"\nparams = {xhigh_rs = 2300}\n')
     with pytest.raises(xhigh_repair.RepairError):
         xhigh_repair.corner_netlists(limits, ["pair"], CASES, tmp_path / "build")
 
 
 def test_restamp_from_a_corner_temperature():
     text = (CASES / "xhigh_two.sp").read_text()
-    cold, _ = xhigh_repair.repair(text, -40, 2300)
-    back, _ = xhigh_repair.repair(cold, 25, 2300, from_temp_c=-40)
-    hot, _ = xhigh_repair.repair(cold, 125, 2300, from_temp_c=-40)
-    direct, _ = xhigh_repair.repair(text, 125, 2300)
+    cold, _ = xhigh_repair.repair(text, -40)
+    back, _ = xhigh_repair.repair(cold, 25, from_temp_c=-40)
+    hot, _ = xhigh_repair.repair(cold, 125, from_temp_c=-40)
+    direct, _ = xhigh_repair.repair(text, 125)
     assert lengths(back, "xr1") == pytest.approx(35, rel=1e-6)
     assert lengths(hot, "xr1") == pytest.approx(lengths(direct, "xr1"), rel=1e-6)
 
