@@ -299,7 +299,8 @@ def loop_run(corner, core_vref):
             "xrefdiv vref vrefd 0 vdc_refdiv", trim_sources(LOOP_CODE), OUTPUT_STAGE])
         lines = []
         for vdd, load in LOOP_POINTS:
-            lines += [f"alter vsup dc = {vdd}", f"alter iload dc = {load}", "op",
+            lines += [f"alter vsup dc = {vdd}", f"alter iload dc = {load}", vdcsim.solved_op("v(vref)", "v(vrefd)"),
+                      vdcsim.ratio_line("loop", "v(vref)", "v(vrefd)"),
                       "echo \"loop_vref = $&v(vref)\"",
                       "echo \"loop_vrefd = $&v(vrefd)\"",
                       "echo \"loop_vfb = $&v(vfb)\"",
@@ -308,6 +309,7 @@ def loop_run(corner, core_vref):
                            temp_c, body, "\n".join(lines))
         names = ["loop_vref", "loop_vrefd", "loop_vfb", "loop_vout"]
         figures = vdcsim.run(corner, name_at("loop", temp_c), text, names)
+        vdcsim.check_ratios(figures, "loop", len(LOOP_POINTS))
         for name in names:
             if len(figures[name]) != len(LOOP_POINTS):
                 raise vdcsim.BenchError(f"loop at {temp_c:g} C: {len(figures[name])} values of {name}")
@@ -396,10 +398,11 @@ def transistor_vout(corner, code, core_vref):
     """VOUT of the whole macro at the corner's supply, no load, at each comparison temperature."""
     values = {}
     for temp_c in COMPARE_TEMPS_C:
-        lines = ["op", "echo \"macro_vout = $&v(vout)\"", "echo \"macro_vref = $&v(xdut.vref)\""]
+        lines = [vdcsim.checked_op("macro_vout"), "echo \"macro_vref = $&v(xdut.vref)\""]
         text = vdcsim.deck(corner, f"macro VOUT at {temp_c:g} C", corner.netlist_at(temp_c), temp_c,
                            vdcsim.macro(f"{corner.vdd}", code), "\n".join(lines))
         figures = vdcsim.run(corner, name_at("macro", temp_c), text, ["macro_vout", "macro_vref"])
+        vdcsim.check_ratios(figures, "macro_vout")
         vref = figures["macro_vref"][-1]
         if abs(vref - core_vref[temp_c]) > VREF_AGREEMENT_V:
             raise vdcsim.BenchError(f"macro at {temp_c:g} C: VREF {vref:.4f} V against {core_vref[temp_c]:.4f} V "

@@ -192,6 +192,50 @@ def alter_code(code):
     return "\n".join(f"alter @etrim{bit}[gain] = {(code >> bit) & 1}" for bit in range(4))
 
 
+# VREFD/VREF is the reference divider's length ratio at every state of the circuit. Every operating
+# point of the macro ends in gmin stepping (dc_convergence in signoff/pending), which can stop at a
+# point that is not a solution with VREFD off that ratio: at slow, trim code 9 read VREFD 97 mV low and
+# VOUT 1.653 V, and the next op at the same code read 1.814 V. Such a point is solved again, at most
+# OP_TRIES times in all, and a bench fails if the ratio is still off.
+REFDIV_RATIO = 0.65
+REFDIV_TOLERANCE = 0.005
+OP_TRIES = 4
+
+
+def solved_op(vref="v(xdut.vref)", vrefd="v(xdut.vrefd)"):
+    """Control lines: op, and op again while VREFD/VREF is off the divider's ratio."""
+    return "\n".join([
+        "op",
+        "set op_tries = 1",
+        f"while abs({vrefd} / {vref} - {REFDIV_RATIO}) > {REFDIV_TOLERANCE} & $op_tries < {OP_TRIES}",
+        "op",
+        "let op_next = $op_tries + 1",
+        "set op_tries = \"$&op_next\"",
+        "end",
+    ])
+
+
+def ratio_line(name, vref="v(xdut.vref)", vrefd="v(xdut.vrefd)"):
+    """Control lines that print 'name_ratio' = VREFD/VREF of the last operating point."""
+    return f"let {name}_ratio = {vrefd} / {vref}\necho \"{name}_ratio = $&{name}_ratio\""
+
+
+def checked_op(name, vout="v(vout)", vref="v(xdut.vref)", vrefd="v(xdut.vrefd)"):
+    """Control lines: solved_op, then 'name' = VOUT and 'name_ratio' = VREFD/VREF printed."""
+    return "\n".join([solved_op(vref, vrefd), f"echo \"{name} = $&{vout}\"", ratio_line(name, vref, vrefd)])
+
+
+def check_ratios(figures, name, count=1):
+    """Fail unless count ratios were printed under name and each is on the divider's ratio."""
+    ratios = figures.get(f"{name}_ratio", [])
+    if len(ratios) != count:
+        raise BenchError(f"{name}: {len(ratios)} divider ratios printed where {count} were expected")
+    for index, ratio in enumerate(ratios):
+        if abs(ratio - REFDIV_RATIO) > REFDIV_TOLERANCE:
+            raise BenchError(f"{name}, point {index + 1}: VREFD/VREF is {ratio:.4f} after {OP_TRIES} operating "
+                             f"points, not a state of the circuit")
+
+
 # Benches that clock the controller need a tighter truncation error. With the default
 # trtol, the trapezoidal steps through a TCK edge can leave a bit-counter flop set.
 LOGIC_OPTIONS = ".option trtol=1"

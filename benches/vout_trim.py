@@ -16,12 +16,14 @@ def trim_search(corner):
     control = ["op"]
     lines = []
     for code in vdcsim.TRIM_CODES:
-        lines += [vdcsim.alter_code(code), "op", f"echo \"trim_vout_{code} = $&v(vout)\""]
+        lines += [vdcsim.alter_code(code), vdcsim.checked_op(f"trim_vout_{code}")]
     body = vdcsim.macro(f"{TRIM_VDD}", 8)
     text = vdcsim.deck(corner, "trim search at 27 C and 4.0 V", corner.netlist_at(TRIM_TEMP_C),
                        TRIM_TEMP_C, body, "\n".join(lines))
     expect = [f"trim_vout_{code}" for code in vdcsim.TRIM_CODES]
     figures = vdcsim.run(corner, "trim_search", text, expect)
+    for code in vdcsim.TRIM_CODES:
+        vdcsim.check_ratios(figures, f"trim_vout_{code}")
     table = {code: figures[f"trim_vout_{code}"][-1] for code in vdcsim.TRIM_CODES}
     return vdcsim.choose_trim(table), table
 
@@ -33,11 +35,11 @@ def sweep(corner, code):
         lines = [vdcsim.alter_code(code)]
         for vdd in supplies:
             for load in SWEEP_LOADS_A:
-                lines += [f"alter vsup dc = {vdd}", f"alter iload dc = {load}", "op",
-                          f"echo \"vout = $&v(vout)\""]
+                lines += [f"alter vsup dc = {vdd}", f"alter iload dc = {load}", vdcsim.checked_op("vout")]
         text = vdcsim.deck(corner, f"trimmed VOUT at {temp_c:g} C", corner.netlist_at(temp_c), temp_c,
                            vdcsim.macro(f"{corner.vdd}", code), "\n".join(lines))
         figures = vdcsim.run(corner, f"sweep_{temp_c:g}C".replace("-", "m"), text, ["vout"])
+        vdcsim.check_ratios(figures, "vout", len(supplies) * len(SWEEP_LOADS_A))
         if len(figures["vout"]) != len(supplies) * len(SWEEP_LOADS_A):
             raise vdcsim.BenchError(f"{temp_c:g} C: {len(figures['vout'])} points printed")
         index = 0

@@ -58,8 +58,9 @@ First review
      - Reference sized for zero slope at 27 C gives 200 ppm/C at typical and 300 to 355 ppm/C
        at the fast corner.
      - serious
-     - M13 is sized for equal VREF at -40 C and 125 C with the resistor corners balanced.
-     - ``drift`` at every corner (row ``ref_drift``)
+     - M13 is sized against the kit's res_xhigh_po slope, with the drift of the slow corner, the
+       worst, inside the limit at both ends of the supply.
+     - ``drift`` at every corner (rows ``ref_drift`` and ``ref_drift_supply_ends``)
    * - 7
      - ngspice drops the temperature coefficient of res_xhigh_po, which flatters start-up at
        slow and phase margin at fast.
@@ -304,7 +305,7 @@ Review of the loop under moving load, supply and EN
 
 The macro met its rows on steady conditions, and this review drove it with load steps, supply
 steps, supply ripple and EN pulses. Cases 1 to 6 concern the loop, cases 7 to 10 the restart after
-EN falls, and cases 11 to 13 findings in other parts. The figures are from ``signoff sim`` of the
+EN falls, and cases 11 to 14 findings in other parts. The figures are from ``signoff sim`` of the
 named benches on the final cells (schematic with the extracted core) unless the row says
 otherwise, and the README's results table gives the figures of the final CI run.
 
@@ -409,3 +410,8 @@ otherwise, and the README's results table gives the figures of the final CI run.
      - minor
      - Each was rewritten from its run or corrected to what the code does.
      - README, ``doc/notes/vdc_ea.md``, ``doc/notes/vdc_model.md``
+   * - 14
+     - The res_xhigh_po repair used 1.7 times the card's body tc1, so the drift figures were false.
+     - serious
+     - The card's body coefficient; M13 lengthened to 1.15/5.7 um.
+     - ``drift`` (rows ``ref_drift``, ``ref_drift_supply_ends``), ``sheet``

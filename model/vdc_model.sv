@@ -30,24 +30,24 @@ module vdc_model (
     real tap_ratio [16];
     bit loaded = 0;
 
-    // Built-in tt parameters, from the model bench's tt run on commit 435cfe9 (tag model). Its
+    // Built-in tt parameters, from the model bench's tt run in the CI run of commit a482120 (tag model). Its
     // core runs simulate the extracted core, and its other block runs the schematics.
     initial begin
         string path;
-        vref_27 = 2.230066461e+00;
-        vref_tc1 = -1.699941787e-04;
-        vref_tc2 = 5.585191416e-06;
-        refdiv_ratio = 6.501670000e-01;
-        offset_27 = 9.160579710e-04;
-        offset_tc1 = 1.019500457e-05;
-        offset_tc2 = 1.098385623e-07;
-        line_gain = 1.089119287e-03;
-        load_gain = -1.308082497e-01;
-        ron = 4.586120000e+00;
-        sink_27 = 9.237158085e-04;
-        sink_tc1 = -5.301724348e-07;
-        buffer_offset_vref = 3.807590000e-04;
-        buffer_offset_vfb = 4.588350000e-04;
+        vref_27 = 2.259806950e+00;
+        vref_tc1 = -3.400412783e-04;
+        vref_tc2 = 3.204404764e-06;
+        refdiv_ratio = 6.501690000e-01;
+        offset_27 = 8.863333333e-04;
+        offset_tc1 = 6.716035777e-06;
+        offset_tc2 = 6.370559078e-08;
+        line_gain = 9.828205128e-04;
+        load_gain = -1.155128205e-01;
+        ron = 4.629690000e+00;
+        sink_27 = 9.779245659e-04;
+        sink_tc1 = -5.635360535e-07;
+        buffer_offset_vref = 3.785150000e-04;
+        buffer_offset_vfb = 4.584690000e-04;
         tap_ratio[0] = 0.944445;
         tap_ratio[1] = 0.930556;
         tap_ratio[2] = 0.916667;

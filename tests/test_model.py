@@ -121,10 +121,11 @@ def test_loop_run_fails_on_a_missing_value_or_a_false_state(tmp_path, monkeypatc
     core_vref = {temp: 2.23 for temp in model.LOOP_TEMPS_C}
     monkeypatch.setattr(vdcsim, "deck", lambda *args: "")
 
-    def figures(vref_values):
+    def figures(vref_values, ratios=None):
         return lambda corner, name, text, expect: {
             "loop_vref": vref_values, "loop_vrefd": [1.45] * count,
-            "loop_vfb": [1.451] * count, "loop_vout": [1.8] * count}
+            "loop_vfb": [1.451] * count, "loop_vout": [1.8] * count,
+            "loop_ratio": [0.6502] * count if ratios is None else ratios}
 
     monkeypatch.setattr(vdcsim, "run", figures([2.23] * count))
     assert len(model.loop_run(Corner(), core_vref)) == count * len(model.LOOP_TEMPS_C)
@@ -132,6 +133,10 @@ def test_loop_run_fails_on_a_missing_value_or_a_false_state(tmp_path, monkeypatc
     with pytest.raises(vdcsim.BenchError):
         model.loop_run(Corner(), core_vref)
     monkeypatch.setattr(vdcsim, "run", figures([2.23] * (count - 1) + [2.9]))
+    with pytest.raises(vdcsim.BenchError):
+        model.loop_run(Corner(), core_vref)
+    # VREF agrees, but the divider stayed off its ratio at one point
+    monkeypatch.setattr(vdcsim, "run", figures([2.23] * count, [0.6502] * (count - 1) + [0.6075]))
     with pytest.raises(vdcsim.BenchError):
         model.loop_run(Corner(), core_vref)
 

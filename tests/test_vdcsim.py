@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -135,3 +136,40 @@ def test_sheet_squares_known_sizes():
     assert sheet.squares("xr a b VSS sky130_fd_pr__res_xhigh_po_1p41 l=135.4592") == pytest.approx(100.0, abs=1e-6)
     with pytest.raises(vdcsim.BenchError):
         sheet.squares("xr a b VSS sky130_fd_pr__res_xhigh_po l={lr}")
+
+
+def test_check_ratios_counts_and_limits():
+    vdcsim.check_ratios({"vout_ratio": [0.6502, 0.6498]}, "vout", 2)
+    with pytest.raises(vdcsim.BenchError):
+        vdcsim.check_ratios({"vout_ratio": [0.6502]}, "vout", 2)
+    with pytest.raises(vdcsim.BenchError):
+        vdcsim.check_ratios({}, "vout")
+    # trim code 9 at slow in the CI run of commit a482120: VREFD 1.3855 V on VREF 2.2808 V
+    with pytest.raises(vdcsim.BenchError):
+        vdcsim.check_ratios({"trim_vout_9_ratio": [1.3855 / 2.2808]}, "trim_vout_9")
+
+
+@pytest.mark.parametrize("lower, ratio, tries", [("650", 0.65, 1), ("500", 500 / 850, vdcsim.OP_TRIES)])
+def test_checked_op_solves_again_while_off_the_ratio(tmp_path, lower, ratio, tries):
+    deck = "\n".join([
+        "* divider for the checked operating point",
+        "v1 a 0 1",
+        "r1 a b 350",
+        f"r2 b 0 {lower}",
+        ".control",
+        vdcsim.checked_op("vout", vout="v(b)", vref="v(a)", vrefd="v(b)"),
+        "echo \"tries = $op_tries\"",
+        ".endc",
+        ".end",
+        "",
+    ])
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    figures = vdcsim.parse_figures(result.stdout)
+    assert figures["vout_ratio"][-1] == pytest.approx(ratio, rel=1e-4)
+    assert figures["tries"] == [tries]
+    if tries == 1:
+        vdcsim.check_ratios(figures, "vout")
+    else:
+        with pytest.raises(vdcsim.BenchError):
+            vdcsim.check_ratios(figures, "vout")

@@ -129,17 +129,17 @@ The core is a cascoded beta-multiplier with K = 8 and its resistor R in res_xhig
 | M3, M4 | 16/1 | NMOS cascodes |
 | M5, M6, M7, M14, M15 | 8/4 per unit | PMOS mirror (M7 two units for the VREF branch) |
 | M9, M10, M11 | 8/1 per unit | PMOS cascodes |
-| M13 | 1.15/5 | sets the overdrive, sized for equal VREF at -40 C and 125 C |
+| M13 | 1.15/5.7 | sets the overdrive, whose rise with temperature offsets the thresholds' fall |
 | M8 | 40/2 | threshold device |
 
-A hand calculation uses R = 80 kOhm. M1 and M2 run in moderate inversion, so the weak-inversion form I_ref = n U_T ln K / R with n = 1.4 gives 0.94 uA. With M13's threshold (1.08 V with body effect) and M8's (0.80 V), and M13's overdrive from the plan's equation, 2(1 - 1/sqrt K) sqrt(2/(beta1 beta13)) / R = 0.31 V (mobility taken from M13's gm at the operating point), VREF comes to 2.19 V.
+A hand calculation uses R = 80 kOhm. M1 and M2 run in moderate inversion, so the weak-inversion form I_ref = n U_T ln K / R with n = 1.4 gives 0.94 uA. With M13's threshold (1.08 V with body effect) and M8's (0.80 V), and M13's overdrive from the plan's equation, 2(1 - 1/sqrt K) sqrt(2/(beta1 beta13)) / R = 0.33 V (mobility taken from M13's gm at the operating point), VREF comes to 2.21 V.
 
 | Corner | I_ref | VREF | VREFD |
 |---|---|---|---|
-| hand, 27 C | 0.94 uA | 2.19 V | 1.42 V |
-| tt, 27 C, 5.0 V | 0.979 uA | 2.229 V | 1.449 V |
+| hand, 27 C | 0.94 uA | 2.21 V | 1.44 V |
+| tt, 27 C, 5.0 V | 0.979 uA | 2.259 V | 1.469 V |
 
-The tt row is from benches/block/core_op.sp (schematic). Over temperature, the drift bench of the CI run of commit 7ee11d4 gave these figures on the repaired schematic netlists, at each corner's supply. The drawn core's figures follow below.
+The tt row is from benches/block/core_op.sp (schematic, run on commit a482120). Over temperature, the drift bench of the CI run of commit 7ee11d4 gave these figures on the repaired schematic netlists, at each corner's supply. The drawn core's figures follow below.
 
 | Process | I_ref at 27 C | VREF at 27 C | VREF, -40 to 125 C | Drift |
 |---|---|---|---|---|

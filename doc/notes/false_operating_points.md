@@ -13,4 +13,10 @@ We first replaced gmin stepping with source stepping (`gminsteps=0`), which fixe
 
 After the `uic` change, `signoff sim signoff/vdc.toml enable --corner slow` gave 1.827 and 1.839 V peaks.
 
-The change of vdc_refdiv to two segments broke the `sheet` bench, which looked for the old bottom unit by its instance name and failed with "no xrl13". It now measures the lower leg (xrlower), and gave 1990.1, 2717.9 and 1350.8 ohm/sq at tt, slow and fast.
+The change of vdc_refdiv to two segments broke the `sheet` bench, which looked for the old bottom unit by its instance name and failed with "no xrl13". It now measures the lower leg (xrlower), and gave 1990.1, 2717.9 and 1350.8 ohm/sq at tt, slow and fast (with the repair's former coefficient, see the core's note, "Drift with the kit's res_xhigh_po coefficient").
+
+## A trim code read on a point that is not a solution
+
+In the CI run of commit a482120, after M13 was lengthened, the trim search at slow read 1.65323 V at code 9 between 1.78375 V at code 8 and 1.84525 V at code 10, and so chose code 8. That point had VREF at 2.2808 V but VREFD at 1.3855 V, a ratio of 0.6075 where the two legs give 0.650. It is not a state of the circuit: the same deck rerun by hand (with `set ngbehavior=hsa`) gave the same 1.65323 V, a second `op` at the same code gave 1.81398 V with VREFD at 1.48579 V, and a third gave 1.65323 V again. Every one of these operating points ends in dynamic gmin stepping, which stops at a point that depends on where it started (dc_convergence in signoff/pending).
+
+The benches that read the macro's operating points (vout_trim's trim search and sweep, and so function, op_vs_tran, model and the temp_fine sweep) now take each point through `vdcsim.solved_op`: the point is solved again while VREFD/VREF is more than 0.005 off 0.65, four times at most, and the bench fails if it is still off. The model bench's loop and macro runs do the same. The line bench, a DC sweep, is not changed: its false points stay listed under line_reg_mismatch.

@@ -109,3 +109,21 @@ The row second_state_exit starts the whole macro in that state at every corner, 
 ## VREF lost on a fast supply fall
 
 VDDH falling from 5.5 to 3.0 V in 1 us at ss and -40 C took VREF from 2.30 to 1.29 V over 11 us, and VOUT stayed below 1.62 V for 16 us at no load and 21 us at 5 mA (down to 0.495 V at 5 mA in a run that starts from the operating point at 3.0 V and steps up and back, schematic of vdc_ea with the extracted core). The PMOS mirror gates (pgate) and the cascode gates (pcasc) have most of their capacitance to ground, through the resistor strips and the wiring, so they lag a falling VDDH. The mirrors then lose their VSG, the beta-multiplier's current collapses, and the start-up has to restart it. Two MIM capacitors from VDDH to pgate and to pcasc (30 x 30 um, about 1.8 pF each) make both gates ride on the supply. With the drawn capacitors in the extracted core, the same deck keeps VOUT at or above 1.636 V at 5 mA and 1.682 V at no load through the 2.5 V fall. On the way, either capacitor alone (1 pF) gave 1.194 V (pgate) and 1.533 V (pcasc), and 1 pF each gave 1.616 V. The capacitors add nothing at DC, and ref_drift_extracted read 147.99 ppm/C at fast as before. They were taken out again, because with them VREF overshot by 33 % (fast) to 61 % (slow) when EN rose at 5.5 V (row enable_vref_peak, at most 5 %), and start-up at slow, 3.0 V and no load took 46.3 us against 39.7 us without them (CI run of commit d7837e1). Either capacitor alone, and 1 pF each, overshot as well (8 to 49 %). The extra charge on pgate and the slow settling of pcasc through the bias resistors upset the start-up kick, and a start-up that tolerates them is not designed yet. The fast supply fall therefore still takes VREF down at slow (doc/sweeps.md, "Supply steps").
+
+## Drift with the kit's res_xhigh_po coefficient
+
+The length repair (scripts/xhigh_repair.py) took tc1 = -1.47e-3 - 5e-7 xhigh_rs about 25 C, which is -2.47e-3 /K at tt, -2.62e-3 at slow and -2.32e-3 at fast. The kit's card gives the body tc1 = -1.47e-3 and tc2 = 2.7e-6 on the body's own line. The -5e-7 term sits on the card's `.model resbody` line, which no element uses, and there it multiplies the corner fraction var_mult (0 at typical, +-0.15), not the sheet. So the repair's slope was 1.7 times the kit's, I_ref rose too fast with temperature, and M13 (then 1.15/5) had been sized for equal VREF at -40 C and 125 C against that slope. The per-corner netlists, the drift bench, the sheet rows, the script's tests and the model's VREF fit all carried it. The drift bench ran each corner at its own supply only, so ss at 5.5 V, where the margin is least, was never read.
+
+The repair now uses the card's body coefficient at every corner. With M13 unchanged, the drawn core's drift bench (`signoff sim signoff/vdc_core.toml drift --at vdd=3.0,5.5`, extracted) read 183.6 and 185.3 ppm/C at tt, 247.8 and 250.2 ppm/C at slow and 114.3 and 115.5 ppm/C at fast, at 3.0 and 5.5 V. The new project row ref_drift_supply_ends missed at slow and 5.5 V, where VREF fell from 2.3144 V at -40 C to 2.2211 V at 125 C. VREF at the fast corner's own 125 C also fell by 53 mV (2.2658 to 2.2129 V at 5.5 V). That moves VOUT at trim code 8 about 41 mV lower, and the code-8 rows at fast had less margin than that (load_apply_hot 14.9 mV, load_release_margin 15.9 mV).
+
+A longer M13 raises its overdrive, which grows with I_ref/(mu R) and so with temperature, and tilts VREF up at the hot end. The same bench on the schematic (`--schematic`) with M13 at 1.15 um and four lengths, worse supply for the drift and VREF at each corner's own temperature:
+
+| M13 length | Drift tt | Drift slow | Drift fast | VREF tt, 27 C, 5.5 V | VREF slow, -40 C, 3.0 V | VREF fast, 125 C, 5.5 V |
+|---|---|---|---|---|---|---|
+| 5 um | 185.3 ppm/C | 250.2 ppm/C | 115.5 ppm/C | 2.2302 V | 2.3126 V | 2.2128 V |
+| 5.5 um | 138.7 ppm/C | 197.6 ppm/C | 81.3 ppm/C | 2.2517 V | 2.3259 V | 2.2501 V |
+| 6 um | 103.5 ppm/C | 153.1 ppm/C | 78.3 ppm/C | 2.2721 V | 2.3385 V | 2.2856 V |
+| 6.5 um | 76.4 ppm/C | 117.9 ppm/C | 111.8 ppm/C | 2.2916 V | 2.3506 V | 2.3195 V |
+| before, M13 5 um with the former coefficient (extracted) | 105.6 ppm/C | 123.1 ppm/C | 148.0 ppm/C | 2.2305 V (5.0 V) | 2.2993 V | 2.2658 V |
+
+Every length from 5.5 um meets the row, and 6.5 um gives the lowest drift, but VREF at the corners' own temperatures rises with the length, and the rows at trim code 8 (load and supply steps, EN pulses, open TRIM pins) see that shift at about 0.78 times in VOUT. At 6.5 um VOUT at fast would rise about 42 mV, past the margin of load_release_margin. We took 5.7 um, where VREF at fast and 125 C is within 2 mV of its earlier value, and VREF at tt (27 C) and at slow (-40 C) is about 30 mV higher, which puts VOUT at code 8 about 23 mV higher there. The single benches at the three corners before the CI run (`signoff sim signoff/vdc.toml BENCH --corner CORNER` for load_step, line_step, load_small, en_fall and en_restart) kept every row met that had been met. The tightest is line_step_max at slow and 3.0 V, 1.9709 V against 1.98 V.
