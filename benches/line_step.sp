@@ -18,8 +18,9 @@ save v(vout) v(vddh)
 * Start from every node at 0 V, because the operating point at zero supply can land on a false kV
 * solution of the res_xhigh_po model. A start from the operating point at full supply read the peak
 * of the rising edge 2.6 mV higher at tt, so this bench keeps the supply ramp.
-* At tt (3.0 V, no load) a 1 ns step moves no extreme by more than 0.3 mV against this 2 ns step.
-tran 2n 120u 0 2n uic
+* Halving this 10 ns step moves no extreme by more than 0.7 mV at tt (3.0 V, no load), at slow
+* (5.5 V, 5 mA) and at fast (3.0 V, 5 mA).
+tran 10n 120u 0 10n uic
 
 * table for the sweeps record
 set wr_singlescale

@@ -14,9 +14,9 @@ xtester atest 0 tester
 save v(vout)
 * Start from the operating point rather than a supply ramp, which saves 2 minutes. At tt both starts
 * read the dip and the peak within 0.6 mV.
-* The boosts trip and release within tens of ns of the edge. At tt a 1 ns step moves neither extreme
-* by more than 0.6 mV against this 2 ns step.
-tran 2n 45u 0 2n
+* The boosts trip and release within tens of ns of the edge. This 5 ns step and a 2.5 ns step read
+* both extremes within 0.3 mV at tt, and a 2 ns step reads them within 0.5 mV at tt and at fast.
+tran 5n 45u 0 5n
 
 meas tran vout_before avg v(vout) from=4u to=5u
 meas tran vout_min min v(vout) from=5u to=45u

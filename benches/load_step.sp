@@ -13,8 +13,10 @@ xtester atest 0 tester
 .control
 * start from every node at 0 V, because the operating point at zero supply can land on a false kV solution of the res_xhigh_po model
 * The boost paths fire and release within tens of ns as the load comes on. A 20 ns step read the
-* dip at tt 25 mV shallower than 2 ns, and 2 ns agrees with 0.5 ns within a millivolt.
-tran 2n 150u 0 2n uic
+* dip at tt 25 mV shallower than 2 ns. With the loop as it is now, this 5 ns step and a 2.5 ns step
+* agree within 0.5 mV on every extreme at tt and 3.0 V and at slow and 5.5 V, and with a 2 ns step
+* at fast and 3.0 V; a 10 ns step read the dip at fast 1.6 mV shallower.
+tran 5n 150u 0 5n uic
 * table for the datasheet's load-step curve
 set wr_singlescale
 set wr_vecnames
