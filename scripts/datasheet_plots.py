@@ -122,9 +122,11 @@ def vout_supply(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         table = columns(folder(run, "line", f"{corner}_iload_0.001") / "line_vout.txt")
-        supply = table["v-sweep"]
-        axes.plot(supply, table["v(vout)"], color=COLOURS[corner], label=LABELS[corner].split(",")[0])
-    finish(figure, axes, out, "vout_supply.png", "VOUT against VDDH at 1 mA, trim code 8 (schematic, extracted core)",
+        # the supply ramp starts at 100 us; the rows before it are the start-up
+        ramp = [index for index, time in enumerate(table["time"]) if time >= 100e-6]
+        axes.plot([table["v(vddh)"][index] for index in ramp], [table["v(vout)"][index] for index in ramp],
+                  color=COLOURS[corner], label=LABELS[corner].split(",")[0])
+    finish(figure, axes, out, "vout_supply.png", "VOUT against VDDH at 1 mA, trim code 8, 20 ms ramp (schematic, extracted core)",
            "VDDH (V)", "VOUT (V)", 8)
 
 

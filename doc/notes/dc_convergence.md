@@ -54,3 +54,20 @@ The figures are from `signoff sim signoff/vdc.toml op_vs_tran --corner CORNER` (
 ## Time step of the transient
 
 At the crossing of ss with low passives, the worst point sat at 125 C and 5.5 V, and the transient from rest then used a 100 ns maximum step. The start-up kick threw the top of R to 220 V in one step, past the zero of the res_xhigh_po body's voltage coefficient, and the macro settled at VOUT 0.973 V against 1.8631 V by op. With a 50 ns or 20 ns step the same deck starts normally and ends on the operating point. The bench now uses the start-up bench's step (20 ns, at most 50 ns), and the crossing reads 0.0008 mV. Note that a state like this one is a false solution of the resistor model, which no physical node of the core can reach, and that a coarse step can still find it.
+
+## The line bench as a supply ramp
+
+The line bench was a DC sweep of VDDH from 3.0 to 5.5 V in 0.05 V steps. Every point needed gmin stepping, so a run took about six minutes on a quiet machine (355 s at tt), and its 23 runs were the largest part of CI, which then outgrew its time. In mismatch samples 3 and 6 the sweep also landed on a false state of the reference divider at single points (65.4 and 127.0 mV, row line_reg_mismatch).
+
+The bench now starts the macro from rest at 3.0 V and ramps VDDH to 5.5 V over 20 ms in one transient, and reads the highest and lowest VOUT over the ramp. The state is the one a chip reaches, with no operating point solved. A run takes about 50 s. Runs with `signoff sim signoff/vdc.toml line` from a scratch copy of the project (schematic, extracted core, 1 mA):
+
+| Case | dvout |
+|---|---|
+| DC sweep, tt | 3.282 mV |
+| ramp of 1 ms, 0.5 us step, tt | 8.512 mV |
+| ramp of 2 ms, 0.5 us step, tt | 5.894 mV |
+| ramp of 20 ms, 5 us step, tt / slow / fast | 3.617 / 4.101 / 5.413 mV |
+| ramp of 20 ms, 2.5 us step, tt / slow / fast | 3.508 / 4.233 / 5.479 mV |
+| ramp of 20 ms, 5 us step, tt, 20 mismatch samples | 1.840 to 4.683 mV |
+
+The supply's slope couples into VOUT as an offset that builds up at the start of the ramp and falls with the slope (5.2 mV over the DC figure at 1 ms, 2.6 mV at 2 ms), so the 20 ms ramp reads the DC change plus a few tenths of a millivolt. Halving the time step moves the figure by at most 0.13 mV. With no false state, every mismatch sample is inside the row, and line_reg_mismatch is met.
