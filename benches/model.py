@@ -294,12 +294,13 @@ xload vout 0 iref sram_load
 def loop_run(corner, core_vref):
     """VFB - VREFD of the regulation loop over supply and load, at each loop temperature."""
     points = []
+    ratio = vdcsim.divider_ratio(corner.netlist)
     for temp_c in LOOP_TEMPS_C:
         body = LOOP_BODY.format(vdd=LINE_VDD) + "\n".join([
             "xrefdiv vref vrefd 0 vdc_refdiv", trim_sources(LOOP_CODE), OUTPUT_STAGE])
         lines = []
         for vdd, load in LOOP_POINTS:
-            lines += [f"alter vsup dc = {vdd}", f"alter iload dc = {load}", vdcsim.solved_op("v(vref)", "v(vrefd)"),
+            lines += [f"alter vsup dc = {vdd}", f"alter iload dc = {load}", vdcsim.solved_op(ratio, "v(vref)", "v(vrefd)"),
                       vdcsim.ratio_line("loop", "v(vref)", "v(vrefd)"),
                       "echo \"loop_vref = $&v(vref)\"",
                       "echo \"loop_vrefd = $&v(vrefd)\"",
@@ -309,7 +310,7 @@ def loop_run(corner, core_vref):
                            temp_c, body, "\n".join(lines))
         names = ["loop_vref", "loop_vrefd", "loop_vfb", "loop_vout"]
         figures = vdcsim.run(corner, name_at("loop", temp_c), text, names)
-        vdcsim.check_ratios(figures, "loop", len(LOOP_POINTS))
+        vdcsim.check_ratios(figures, "loop", ratio, len(LOOP_POINTS))
         for name in names:
             if len(figures[name]) != len(LOOP_POINTS):
                 raise vdcsim.BenchError(f"loop at {temp_c:g} C: {len(figures[name])} values of {name}")
@@ -397,12 +398,13 @@ def buffer_run(corner):
 def transistor_vout(corner, code, core_vref):
     """VOUT of the whole macro at the corner's supply, no load, at each comparison temperature."""
     values = {}
+    ratio = vdcsim.divider_ratio(corner.netlist)
     for temp_c in COMPARE_TEMPS_C:
-        lines = [vdcsim.checked_op("macro_vout"), "echo \"macro_vref = $&v(xdut.vref)\""]
+        lines = [vdcsim.checked_op("macro_vout", ratio), "echo \"macro_vref = $&v(xdut.vref)\""]
         text = vdcsim.deck(corner, f"macro VOUT at {temp_c:g} C", corner.netlist_at(temp_c), temp_c,
                            vdcsim.macro(f"{corner.vdd}", code), "\n".join(lines))
         figures = vdcsim.run(corner, name_at("macro", temp_c), text, ["macro_vout", "macro_vref"])
-        vdcsim.check_ratios(figures, "macro_vout")
+        vdcsim.check_ratios(figures, "macro_vout", ratio)
         vref = figures["macro_vref"][-1]
         if abs(vref - core_vref[temp_c]) > VREF_AGREEMENT_V:
             raise vdcsim.BenchError(f"macro at {temp_c:g} C: VREF {vref:.4f} V against {core_vref[temp_c]:.4f} V "

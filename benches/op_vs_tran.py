@@ -47,12 +47,13 @@ def difference_mv(vout_op, vout_tran, vout_earlier):
 
 
 def operating_point(corner, code, temp_c, vdd, load):
-    lines = ["set numdgt=9", f"alter iload dc = {load}", vdcsim.solved_op(), "let vout_op = v(vout)", "print vout_op",
+    ratio = vdcsim.divider_ratio(corner.netlist)
+    lines = ["set numdgt=9", f"alter iload dc = {load}", vdcsim.solved_op(ratio), "let vout_op = v(vout)", "print vout_op",
              vdcsim.ratio_line("vout_op")]
     text = vdcsim.deck(corner, f"VOUT by op at {temp_c:g} C, {vdd:g} V", corner.netlist_at(temp_c), temp_c,
                        vdcsim.macro(f"{vdd}", code), "\n".join(lines))
     figures = vdcsim.run(corner, "worst_op", text, ["vout_op", "vout_op_ratio"])
-    vdcsim.check_ratios(figures, "vout_op")
+    vdcsim.check_ratios(figures, "vout_op", ratio)
     return figures["vout_op"][-1]
 
 

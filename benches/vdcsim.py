@@ -196,18 +196,61 @@ def alter_code(code):
 # point of the macro ends in gmin stepping (dc_convergence in signoff/pending), which can stop at a
 # point that is not a solution with VREFD off that ratio: at slow, trim code 9 read VREFD 97 mV low and
 # VOUT 1.653 V, and the next op at the same code read 1.814 V. Such a point is solved again, at most
-# OP_TRIES times in all, and a bench fails if the ratio is still off.
-REFDIV_RATIO = 0.65
+# OP_TRIES times in all, and a bench fails if the ratio is still off. The ratio is read from the legs
+# of the netlist that is simulated, so a divider with other legs is judged by its own ratio.
 REFDIV_TOLERANCE = 0.005
 OP_TRIES = 4
+REFDIV_CELL = "vdc_refdiv"
 
 
-def solved_op(vref="v(xdut.vref)", vrefd="v(xdut.vrefd)"):
+def divider_ratio(netlist):
+    """VREFD/VREF that the reference divider's legs give: the lower leg's length over both legs'.
+
+    Both legs are res_xhigh_po bodies of one width, restamped by the same factor at a temperature,
+    so their length ratio is the divider's ratio (0.650 for legs of 7 and 13 units).
+    """
+    legs = {}
+    inside = False
+    for line in inline(netlist).splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == REFDIV_CELL
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or len(fields) < 6 or "res_xhigh_po" not in fields[4].lower():
+            continue
+        nodes = (fields[1].lower(), fields[2].lower())
+        leg = {("vref", "vrefd"): "upper", ("vrefd", "vss"): "lower"}.get(nodes)
+        lengths = [field[2:] for field in fields[5:] if field.lower().startswith("l=")]
+        if leg is None or len(lengths) != 1:
+            raise BenchError(f"{netlist}: cannot read the divider leg '{line.strip()}'")
+        if leg in legs:
+            raise BenchError(f"{netlist}: more than one {leg} leg in {REFDIV_CELL}")
+        try:
+            legs[leg] = (fields[4].lower(), float(lengths[0]))
+        except ValueError:
+            raise BenchError(f"{netlist}: the length of '{line.strip()}' is not a plain number")
+    if set(legs) != {"upper", "lower"}:
+        raise BenchError(f"{netlist}: {REFDIV_CELL} has no upper and lower res_xhigh_po leg")
+    if legs["upper"][0] != legs["lower"][0]:
+        raise BenchError(f"{netlist}: the divider's legs are of two widths, so lengths give no ratio")
+    upper, lower = legs["upper"][1], legs["lower"][1]
+    if upper <= 0 or lower <= 0:
+        raise BenchError(f"{netlist}: a divider leg has no length")
+    return lower / (upper + lower)
+
+
+def solved_op(ratio, vref="v(xdut.vref)", vrefd="v(xdut.vrefd)"):
     """Control lines: op, and op again while VREFD/VREF is off the divider's ratio."""
     return "\n".join([
         "op",
         "set op_tries = 1",
-        f"while abs({vrefd} / {vref} - {REFDIV_RATIO}) > {REFDIV_TOLERANCE} & $op_tries < {OP_TRIES}",
+        f"while abs({vrefd} / {vref} - {ratio:.6f}) > {REFDIV_TOLERANCE} & $op_tries < {OP_TRIES}",
         "op",
         "let op_next = $op_tries + 1",
         "set op_tries = \"$&op_next\"",
@@ -220,20 +263,20 @@ def ratio_line(name, vref="v(xdut.vref)", vrefd="v(xdut.vrefd)"):
     return f"let {name}_ratio = {vrefd} / {vref}\necho \"{name}_ratio = $&{name}_ratio\""
 
 
-def checked_op(name, vout="v(vout)", vref="v(xdut.vref)", vrefd="v(xdut.vrefd)"):
+def checked_op(name, ratio, vout="v(vout)", vref="v(xdut.vref)", vrefd="v(xdut.vrefd)"):
     """Control lines: solved_op, then 'name' = VOUT and 'name_ratio' = VREFD/VREF printed."""
-    return "\n".join([solved_op(vref, vrefd), f"echo \"{name} = $&{vout}\"", ratio_line(name, vref, vrefd)])
+    return "\n".join([solved_op(ratio, vref, vrefd), f"echo \"{name} = $&{vout}\"", ratio_line(name, vref, vrefd)])
 
 
-def check_ratios(figures, name, count=1):
+def check_ratios(figures, name, ratio, count=1):
     """Fail unless count ratios were printed under name and each is on the divider's ratio."""
     ratios = figures.get(f"{name}_ratio", [])
     if len(ratios) != count:
         raise BenchError(f"{name}: {len(ratios)} divider ratios printed where {count} were expected")
-    for index, ratio in enumerate(ratios):
-        if abs(ratio - REFDIV_RATIO) > REFDIV_TOLERANCE:
-            raise BenchError(f"{name}, point {index + 1}: VREFD/VREF is {ratio:.4f} after {OP_TRIES} operating "
-                             f"points, not a state of the circuit")
+    for index, value in enumerate(ratios):
+        if abs(value - ratio) > REFDIV_TOLERANCE:
+            raise BenchError(f"{name}, point {index + 1}: VREFD/VREF is {value:.4f} against the legs' "
+                             f"{ratio:.4f} after {OP_TRIES} operating points, not a state of the circuit")
 
 
 # Benches that clock the controller need a tighter truncation error. With the default

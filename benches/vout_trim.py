@@ -13,33 +13,34 @@ SWEEP_LOADS_A = (0.0, 0.005)
 
 def trim_search(corner):
     """VOUT at every code, 27 C, 4.0 V, no load; returns the chosen code and the table."""
-    control = ["op"]
+    ratio = vdcsim.divider_ratio(corner.netlist)
     lines = []
     for code in vdcsim.TRIM_CODES:
-        lines += [vdcsim.alter_code(code), vdcsim.checked_op(f"trim_vout_{code}")]
+        lines += [vdcsim.alter_code(code), vdcsim.checked_op(f"trim_vout_{code}", ratio)]
     body = vdcsim.macro(f"{TRIM_VDD}", 8)
     text = vdcsim.deck(corner, "trim search at 27 C and 4.0 V", corner.netlist_at(TRIM_TEMP_C),
                        TRIM_TEMP_C, body, "\n".join(lines))
     expect = [f"trim_vout_{code}" for code in vdcsim.TRIM_CODES]
     figures = vdcsim.run(corner, "trim_search", text, expect)
     for code in vdcsim.TRIM_CODES:
-        vdcsim.check_ratios(figures, f"trim_vout_{code}")
+        vdcsim.check_ratios(figures, f"trim_vout_{code}", ratio)
     table = {code: figures[f"trim_vout_{code}"][-1] for code in vdcsim.TRIM_CODES}
     return vdcsim.choose_trim(table), table
 
 
 def sweep(corner, code):
     supplies = sorted({3.0, TRIM_VDD, corner.vdd, 5.5})
+    ratio = vdcsim.divider_ratio(corner.netlist)
     results = []
     for temp_c in SWEEP_TEMPS_C:
         lines = [vdcsim.alter_code(code)]
         for vdd in supplies:
             for load in SWEEP_LOADS_A:
-                lines += [f"alter vsup dc = {vdd}", f"alter iload dc = {load}", vdcsim.checked_op("vout")]
+                lines += [f"alter vsup dc = {vdd}", f"alter iload dc = {load}", vdcsim.checked_op("vout", ratio)]
         text = vdcsim.deck(corner, f"trimmed VOUT at {temp_c:g} C", corner.netlist_at(temp_c), temp_c,
                            vdcsim.macro(f"{corner.vdd}", code), "\n".join(lines))
         figures = vdcsim.run(corner, f"sweep_{temp_c:g}C".replace("-", "m"), text, ["vout"])
-        vdcsim.check_ratios(figures, "vout", len(supplies) * len(SWEEP_LOADS_A))
+        vdcsim.check_ratios(figures, "vout", ratio, len(supplies) * len(SWEEP_LOADS_A))
         if len(figures["vout"]) != len(supplies) * len(SWEEP_LOADS_A):
             raise vdcsim.BenchError(f"{temp_c:g} C: {len(figures['vout'])} points printed")
         index = 0

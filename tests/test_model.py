@@ -114,6 +114,9 @@ def test_model_output_must_be_complete_and_readable():
 
 def test_loop_run_fails_on_a_missing_value_or_a_false_state(tmp_path, monkeypatch):
     class Corner:
+        # the divider's legs give the ratio that the operating points are held to
+        netlist = ROOT / "ip" / "vdc_refdiv.sp"
+
         def netlist_at(self, temp_c):
             return tmp_path / "cells.spice"
 

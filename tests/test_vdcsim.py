@@ -139,14 +139,35 @@ def test_sheet_squares_known_sizes():
 
 
 def test_check_ratios_counts_and_limits():
-    vdcsim.check_ratios({"vout_ratio": [0.6502, 0.6498]}, "vout", 2)
+    vdcsim.check_ratios({"vout_ratio": [0.6502, 0.6498]}, "vout", 0.65, 2)
     with pytest.raises(vdcsim.BenchError):
-        vdcsim.check_ratios({"vout_ratio": [0.6502]}, "vout", 2)
+        vdcsim.check_ratios({"vout_ratio": [0.6502]}, "vout", 0.65, 2)
     with pytest.raises(vdcsim.BenchError):
-        vdcsim.check_ratios({}, "vout")
+        vdcsim.check_ratios({}, "vout", 0.65)
     # trim code 9 at slow in the CI run of commit a482120: VREFD 1.3855 V on VREF 2.2808 V
     with pytest.raises(vdcsim.BenchError):
-        vdcsim.check_ratios({"trim_vout_9_ratio": [1.3855 / 2.2808]}, "trim_vout_9")
+        vdcsim.check_ratios({"trim_vout_9_ratio": [1.3855 / 2.2808]}, "trim_vout_9", 0.65)
+    # a divider whose legs give 0.5 is judged against 0.5, not against the product's 0.65
+    vdcsim.check_ratios({"loop_ratio": [0.5002]}, "loop", 0.5)
+    with pytest.raises(vdcsim.BenchError):
+        vdcsim.check_ratios({"loop_ratio": [0.5002]}, "loop", 0.65)
+
+
+def test_divider_ratio_from_the_legs(tmp_path):
+    assert vdcsim.divider_ratio(ROOT / "ip" / "vdc_refdiv.sp") == pytest.approx(0.65, abs=1e-4)
+    # the lower leg given the upper leg's length, as the planted divider fault does
+    text = (ROOT / "ip" / "vdc_refdiv.sp").read_text().replace("l=909.2896", "l=489.6448")
+    (tmp_path / "short.sp").write_text(text)
+    assert vdcsim.divider_ratio(tmp_path / "short.sp") == pytest.approx(0.5)
+    # a netlist that includes the divider is read through its include
+    (tmp_path / "cells.spice").write_text(f'.include "{tmp_path / "short.sp"}"\n')
+    assert vdcsim.divider_ratio(tmp_path / "cells.spice") == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("case", ["refdiv_no_lower_leg.sp", "refdiv_two_widths.sp"])
+def test_divider_ratio_refuses_what_it_cannot_read(case):
+    with pytest.raises(vdcsim.BenchError):
+        vdcsim.divider_ratio(CASES / case)
 
 
 @pytest.mark.parametrize("lower, ratio, tries", [("650", 0.65, 1), ("500", 500 / 850, vdcsim.OP_TRIES)])
@@ -157,7 +178,7 @@ def test_checked_op_solves_again_while_off_the_ratio(tmp_path, lower, ratio, tri
         "r1 a b 350",
         f"r2 b 0 {lower}",
         ".control",
-        vdcsim.checked_op("vout", vout="v(b)", vref="v(a)", vrefd="v(b)"),
+        vdcsim.checked_op("vout", 0.65, vout="v(b)", vref="v(a)", vrefd="v(b)"),
         "echo \"tries = $op_tries\"",
         ".endc",
         ".end",
@@ -169,7 +190,7 @@ def test_checked_op_solves_again_while_off_the_ratio(tmp_path, lower, ratio, tri
     assert figures["vout_ratio"][-1] == pytest.approx(ratio, rel=1e-4)
     assert figures["tries"] == [tries]
     if tries == 1:
-        vdcsim.check_ratios(figures, "vout")
+        vdcsim.check_ratios(figures, "vout", 0.65)
     else:
         with pytest.raises(vdcsim.BenchError):
-            vdcsim.check_ratios(figures, "vout")
+            vdcsim.check_ratios(figures, "vout", 0.65)

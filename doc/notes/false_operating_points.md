@@ -19,4 +19,4 @@ The change of vdc_refdiv to two segments broke the `sheet` bench, which looked f
 
 In the CI run of commit a482120, after M13 was lengthened, the trim search at slow read 1.65323 V at code 9 between 1.78375 V at code 8 and 1.84525 V at code 10, and so chose code 8. That point had VREF at 2.2808 V but VREFD at 1.3855 V, a ratio of 0.6075 where the two legs give 0.650. It is not a state of the circuit: the same deck rerun by hand (with `set ngbehavior=hsa`) gave the same 1.65323 V, a second `op` at the same code gave 1.81398 V with VREFD at 1.48579 V, and a third gave 1.65323 V again. Every one of these operating points ends in dynamic gmin stepping, which stops at a point that depends on where it started (dc_convergence in signoff/pending).
 
-The benches that read the macro's operating points (vout_trim's trim search and sweep, and so function, op_vs_tran, model and the temp_fine sweep) now take each point through `vdcsim.solved_op`: the point is solved again while VREFD/VREF is more than 0.005 off 0.65, four times at most, and the bench fails if it is still off. The model bench's loop and macro runs do the same. The line bench, a DC sweep, is not changed: its false points stay listed under line_reg_mismatch.
+The benches that read the macro's operating points (vout_trim's trim search and sweep, and so function, op_vs_tran, model and the temp_fine sweep) now take each point through `vdcsim.solved_op`: the point is solved again while VREFD/VREF is more than 0.005 off the ratio of the divider's legs, four times at most, and the bench fails if it is still off. The model bench's loop and macro runs do the same. The ratio was first a fixed 0.65, which stopped the model bench with an error under the planted divider fault in the CI run of commit 93b4629 (doc/notes/vdc_model.md, "Planted fault"), so it is now read from the legs of the netlist that is simulated (`vdcsim.divider_ratio`). The line bench no longer solves operating points: it ramps the supply in a transient from rest (doc/notes/dc_convergence.md).

@@ -39,7 +39,7 @@ The loop fit gives each temperature its own offset and shares one line gain and 
 
 Each block run is a deck of its own through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the bench's corner, with each res_xhigh_po restamped for the deck's temperature. None of them includes the whole macro, and none of the parameters is taken from the comparison below. The loop runs are operating points, so they are checked against the core run: a loop point whose VREF differs from the core run's by more than 10 mV stops the bench as a false operating point.
 
-A parameter file has one "name value" line for each of the 30 parameters (the 14 above, then tap_ratio_0 to tap_ratio_15), and '#' starts a comment. With +vdc_params=FILE the model reads it at time 0, and a missing file, an unknown name, a name given twice, a missing name or a value that is not a plain number stops the run with $fatal. Without the plusarg the model uses its built-in tt parameters, which are the ones that the bench fitted in its tt run on commit 435cfe9.
+A parameter file has one "name value" line for each of the 30 parameters (the 14 above, then tap_ratio_0 to tap_ratio_15), and '#' starts a comment. With +vdc_params=FILE the model reads it at time 0, and a missing file, an unknown name, a name given twice, a missing name or a value that is not a plain number stops the run with $fatal. Without the plusarg the model uses its built-in tt parameters, which are the ones that the bench fitted in its tt run in the CI run of commit 93b4629 (the same values as in the CI run of commit a482120).
 
 ## The model bench
 
@@ -54,30 +54,30 @@ A failed ngspice run, a missing figure, an Icarus error or a short or garbled re
 
 ## Results
 
-`signoff sim signoff/vdc.toml model --corner CORNER` on commit 148499d (tag model; the core runs simulate the extracted core and the other runs the schematics, and the transistor comparison simulates the macro with the extracted core).
+The model bench of the CI run of commit 93b4629 (`.ci/run` on a clean clone; tag model; the core runs simulate the extracted core and the other runs the schematics, and the transistor comparison simulates the macro with the extracted core), with the res_xhigh_po repair at the kit card's body coefficient and M13 at 1.15/5.7 um.
 
 | Corner | Transistor code | Model code | vout_err_mv | Worst at | grid_vout | Run time |
 |---|---|---|---|---|---|---|
-| tt | 10 | 10 | 1.673 | 75 C | 1.7980 to 1.8355 V | 83 s |
-| slow | 9 | 9 | 1.258 | 0 C | 1.7874 to 1.8278 V | 87 s |
-| fast | 10 | 10 | 2.945 | 125 C | 1.7835 to 1.8363 V | 99 s |
+| tt | 9 | 9 | 0.722 | 0 C | 1.7856 to 1.8252 V | 155 s |
+| slow | 9 | 9 | 0.560 | -40 C | 1.7966 to 1.8518 V | 151 s |
+| fast | 10 | 10 | 1.336 | 125 C | 1.8092 to 1.8336 V | 168 s |
 
-The tt figures are from the run on commit 435cfe9, which the built-in parameters come from. Its bench code is the same as on commit 148499d, where only the model's defaults changed. The run times are wall-clock times of one run, with another bench running beside it at slow and fast. The bench has 6 minutes in the configuration.
+The built-in parameters are the ones that this tt run fitted; they were first taken from the tt run of the CI run of commit a482120, which fitted the same values. The run times are wall-clock times of one run with seven other benches running beside it, and the bench has 18 minutes in the configuration.
 
 At tt the comparison reads:
 
 | Temperature | Model | Transistors | Difference |
 |---|---|---|---|
-| -40 C | 1.83157 V | 1.83024 V | +1.33 mV |
-| -20 C | 1.81849 V | 1.81814 V | +0.35 mV |
-| 0 C | 1.80913 V | 1.80909 V | +0.04 mV |
-| 27 C | 1.80238 V | 1.80199 V | +0.39 mV |
-| 50 C | 1.80197 V | 1.80092 V | +1.05 mV |
-| 75 C | 1.80710 V | 1.80543 V | +1.67 mV |
-| 100 C | 1.81804 V | 1.81653 V | +1.51 mV |
-| 125 C | 1.83478 V | 1.83554 V | -0.76 mV |
+| -40 C | 1.82456 V | 1.82417 V | +0.39 mV |
+| -20 C | 1.81335 V | 1.81273 V | +0.62 mV |
+| 0 C | 1.80424 V | 1.80352 V | +0.72 mV |
+| 27 C | 1.79527 V | 1.79456 V | +0.71 mV |
+| 50 C | 1.79064 V | 1.79000 V | +0.64 mV |
+| 75 C | 1.78875 V | 1.78816 V | +0.59 mV |
+| 100 C | 1.79013 V | 1.78955 V | +0.58 mV |
+| 125 C | 1.79480 V | 1.79447 V | +0.33 mV |
 
-The quadratic misses the core's VREF by at most 0.77 mV at tt, 0.94 mV at slow and 0.64 mV at fast, which is about 0.6, 0.75 and 0.5 mV of VOUT. The rest of each difference lies between the loop run's three temperatures and the whole macro, and we have not split it further. The largest error, -2.95 mV at fast and 125 C, is a fifth of the row's 15 mV.
+The largest error, -1.34 mV at fast and 125 C, is a tenth of the row's 15 mV. On commit 148499d, with the former coefficient, the quadratic missed the core's VREF by at most 0.77 mV at tt, 0.94 mV at slow and 0.64 mV at fast; that split of the error was not made again.
 
 ## Planted fault
 
@@ -92,6 +92,8 @@ We checked it by hand in a scratch copy of the tree at commit 148499d, with the 
 | fast | 0.500 | 15, 15 | 3.044 | 1.4908 to 1.5353 V | missed |
 
 The model still agrees with the transistors under the fault, because the divider run sees the same slip as the macro. That is what we want of the model, and the grid row is the one that catches it.
+
+In the CI run of commit 93b4629 this fault was not caught. The operating points of the bench were then solved again while VREFD/VREF was more than 0.005 off a fixed 0.65 (doc/notes/false_operating_points.md), so under the fault the loop run stopped with "VREFD/VREF is 0.5002 after 4 operating points, not a state of the circuit" at every corner, and signoff counted an error, not a miss of model_grid. The check now takes the ratio from the legs of the netlist that is simulated (vdcsim.divider_ratio), 0.650 for the product and 0.500 under the fault.
 
 ## Tests
 
