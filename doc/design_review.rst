@@ -412,6 +412,6 @@ otherwise, and the README's results table gives the figures of the final CI run.
      - README, ``doc/notes/vdc_ea.md``, ``doc/notes/vdc_model.md``
    * - 14
      - The res_xhigh_po repair used 1.7 times the card's body tc1, so the drift figures were false.
-     - serious
+     - moderate
      - The card's body coefficient; M13 lengthened to 1.15/5.7 um.
      - ``drift`` (rows ``ref_drift``, ``ref_drift_supply_ends``), ``sheet``

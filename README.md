@@ -18,74 +18,74 @@ TEST_EN, TCK, TDI --> vdc_ctrl (1.8 V, powered from VOUT) --> 3 x vdc_ls --> SEL
 
 ## Results
 
-The table is from `.ci/run` on a clean clone of commit d7837e1 (2026-12-26), which took 2979 s in all (49.6 minutes on 8 cores, with nothing else running for most of it). Its `signoff run signoff/vdc.toml` ended SIGNOFF FAIL on two rows that were not yet listed, line_reg_mismatch and en_fall_junction. The commits after it list both in signoff/pending, with their figures from this run, and change only documents, so the same run would end SIGNOFF OPEN. The whole-macro benches simulate the drawn core's extracted netlist and every other block's schematic, so a transistor figure "on the schematic" carries the extracted core inside it. signoff prints the same words for the command benches that run no transistors: model_agreement and model_grid come from the real-number model against the transistors (tag model), logic_bench and logic_reset from the RTL and the synthesised gates in Icarus, and flow_* from the controller routed by the stock OpenROAD flow, timed by its own STA at its slow and fast corners. The rows named `ref_drift` and `sheet_*` run on the per-corner netlists with the res_xhigh_po repair, and signoff prints them as plain "met". Each figure is the worst over the corners (tt, slow at 3.0 V and -40 C, fast at 5.5 V and 125 C), the supplies, loads and mismatch samples that the row names. The table was written by scripts/results_table.py from that run's build/signoff/vdc/spec/table.md, and the datasheet (doc/datasheet.md) has the same rows with their conditions and tags.
+The table is from `.ci/run` on a clean clone of commit 93b4629 (2026-12-27), which took 1863 s in all on 8 cores. Its `signoff run signoff/vdc_core.toml` ended SIGNOFF PASS. Its `signoff run signoff/vdc.toml` met 57 of the 60 rows, and the three it missed are listed in signoff/pending, but it ended SIGNOFF FAIL on the faults check: under the planted divider fault the model bench stopped with an error where row model_grid had to miss, because its check of the divider ratio took the product's 0.65 as given (doc/notes/vdc_model.md, "Planted fault"). The commit after it reads that ratio from the divider's legs and changes nothing else that a run simulates. The whole-macro benches simulate the drawn core's extracted netlist and every other block's schematic, so a transistor figure "on the schematic" carries the extracted core inside it. signoff prints the same words for the command benches that run no transistors: model_agreement and model_grid come from the real-number model against the transistors (tag model), logic_bench and logic_reset from the RTL and the synthesised gates in Icarus, and flow_* from the controller routed by the stock OpenROAD flow, timed by its own STA at its slow and fast corners. The rows named `ref_drift` and `sheet_*` run on the per-corner netlists with the res_xhigh_po repair, and signoff prints them as plain "met". Each figure is the worst over the corners (tt, slow at 3.0 V and -40 C, fast at 5.5 V and 125 C), the supplies, loads and mismatch samples that the row names. The table was written by scripts/results_table.py from that run's build/signoff/vdc/spec/table.md, and the datasheet (doc/datasheet.md) has the same rows with their conditions and tags.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| vout_window | at least 1.62, at most 1.98 V | 1.8363 V | tt | met on the schematic |
-| vout_window_mismatch | at least 1.62, at most 1.98 V | 1.6764 V | tt sample 1 | met on the schematic |
-| ref_drift | at most 250 ppm/C | 147.99 ppm/C | fast | met |
-| line_reg | at most 15 mV | 5.33 mV | fast iload=0.001 | met on the schematic |
-| loop_pm | at least 45 deg | 74.38 deg | tt iload=0 | met on the schematic |
-| startup | at most 50 us | 39.713 us | slow iload=0 vdd=3.0 | met on the schematic |
-| iq | at most 60 uA | 53.197 uA | tt iload=0 temp=27 vdd=5.0 | met on the schematic |
-| atest_vref | at most 10 mV | 0.865 mV | fast | met on the schematic |
-| ref_drift_typical_supply | at most 120 ppm/C | 148.4 ppm/C | fast vdd=5.0 | missed (stretch) |
-| psrr_100k | at least 20 dB | 0.16137 dB | slow iload=0 | missed on the schematic (stretch) |
-| function_typical | at least 1.62, at most 1.98 V | 1.8021 V | tt | met on the schematic |
-| function | at least 1.62, at most 1.98 V | 1.8362 V | fast | met on the schematic |
-| atest_pm | at least 45 deg | 66.985 deg | tt | met on the schematic |
-| model_agreement | at most 15 mV | 2.137 mV | fast | met on the schematic |
+| vout_window | at least 1.62, at most 1.98 V | 1.8533 V | slow | met on the schematic |
+| vout_window_mismatch | at least 1.62, at most 1.98 V | 1.8543 V | tt sample 13 | met on the schematic |
+| ref_drift | at most 250 ppm/C | 174.9 ppm/C | slow | met |
+| line_reg | at most 15 mV | 5.413 mV | fast iload=0.001 | met on the schematic |
+| loop_pm | at least 45 deg | 73.827 deg | fast iload=0 | met on the schematic |
+| startup | at most 50 us | 38.236 us | slow iload=0 vdd=3.0 | met on the schematic |
+| iq | at most 60 uA | 53.269 uA | tt iload=0 temp=27 vdd=5.0 | met on the schematic |
+| atest_vref | at most 10 mV | 0.822 mV | fast | met on the schematic |
+| ref_drift_typical_supply | at most 120 ppm/C | 176.84 ppm/C | slow vdd=5.0 | missed (stretch) |
+| psrr_100k | at least 20 dB | 0.19154 dB | slow iload=0 | missed on the schematic (stretch) |
+| function_typical | at least 1.62, at most 1.98 V | 1.7942 V | tt | met on the schematic |
+| function | at least 1.62, at most 1.98 V | 1.8495 V | slow | met on the schematic |
+| atest_pm | at least 45 deg | 66.288 deg | fast | met on the schematic |
+| model_agreement | at most 15 mV | 1.336 mV | fast | met on the schematic |
 | logic_bench | at most 0 | 0 | tt | met on the schematic |
 | logic_reset | at most 0 | 0 | tt | met on the schematic |
 | flow_setup | at least 0 ns | 46.863 ns | tt | met on the schematic |
 | flow_hold | at least 0 ns | 0.2186 ns | tt | met on the schematic |
 | flow_route | at most 0 | 0 | tt | met on the schematic |
-| sheet_tt | at least 1970, at most 2010 ohm/sq | 1990.1 ohm/sq | tt | met |
-| sheet_slow | at least 2690, at most 2746 ohm/sq | 2717.9 ohm/sq | slow | met |
-| sheet_fast | at least 1338, at most 1366 ohm/sq | 1350.8 ohm/sq | fast | met |
-| startup_peak | at most 1.98 V | 1.798 V | slow iload=0 vdd=5.5 | met on the schematic |
-| startup_final | at least 1.62, at most 1.98 V | 1.7396 V | tt iload=0.005 vdd=3.0 | met on the schematic |
-| enable_peak | at most 1.98 V | 1.798 V | slow vdd=5.5 | met on the schematic |
-| load_release | at most 1.98 V | 1.9287 V | fast | met on the schematic |
-| load_apply | at least 1.62 V | 1.6378 V | tt | met on the schematic |
+| sheet_tt | at least 1974, at most 2014 ohm/sq | 1994.1 ohm/sq | tt | met |
+| sheet_slow | at least 2520, at most 2572 ohm/sq | 2546 ohm/sq | slow | met |
+| sheet_fast | at least 1481, at most 1511 ohm/sq | 1495.2 ohm/sq | fast | met |
+| startup_peak | at most 1.98 V | 1.8225 V | slow iload=0 vdd=5.5 | met on the schematic |
+| startup_final | at least 1.62, at most 1.98 V | 1.7624 V | tt iload=0.005 vdd=3.0 | met on the schematic |
+| enable_peak | at most 1.98 V | 1.8225 V | slow vdd=5.5 | met on the schematic |
+| load_release | at most 1.98 V | 1.9463 V | slow | met on the schematic |
+| load_apply | at least 1.62 V | 1.654 V | fast | met on the schematic |
 | modes_no_enable | at most 0 | 0 | tt | met on the schematic |
 | modes_word_taken | at most 0 | 0 | tt | met on the schematic |
-| ota_headroom | at least 0.5 V | 0.60388 V | slow iload=0.005 | met on the schematic |
-| atest_vref_mismatch | at most 10 mV | 2.624 mV | tt sample 3 | met on the schematic |
-| function_sink | at least 0.85, at most 1.15 mA | 0.9012 mA | slow | met on the schematic |
+| ota_headroom | at least 0.5 V | 0.5911 V | slow iload=0.005 | met on the schematic |
+| atest_vref_mismatch | at most 10 mV | 2.628 mV | tt sample 3 | met on the schematic |
+| function_sink | at least 0.85, at most 1.15 mA | 1.095 mA | fast | met on the schematic |
 | function_test_mode | at most 0 | 0 | tt | met on the schematic |
 | trim_open_bits | at most 0 | 0 | tt | met on the schematic |
-| trim_open_vout | at least 1.62, at most 1.98 V | 1.7419 V | tt | met on the schematic |
+| trim_open_vout | at least 1.62, at most 1.98 V | 1.7647 V | tt | met on the schematic |
 | trim_open_current | at most 1 uA | 0 uA | tt | met on the schematic |
-| trim_low_pins | at most 1 uA | 0.045229 uA | fast | met on the schematic |
-| trim_high_pins | at most 1 uA | 0.18274 uA | fast | met on the schematic |
-| second_state_exit | at least 1.62, at most 1.98 V | 1.74 V | tt vdd=3.0 | met on the schematic |
-| enable_vref_peak | at most 5 % | 0.0032218 % | fast vdd=5.5 | met on the schematic |
-| op_vs_tran | at most 2 mV | 0.0021 mV | slow | met on the schematic |
-| line_reg_mismatch | at most 15 mV | 127.01 mV | tt iload=0.001 sample 6 | missed on the schematic |
-| en_fall_vout | at least 1.62 V | 1.702 V | tt vdd=5.5 | met on the schematic |
-| en_fall_shunt | at most 10 uA | 0.053201 uA | fast vdd=3.0 | met on the schematic |
-| en_fall_junction | at most 0.3 V | 1.0822 V | slow vdd=5.5 | missed on the schematic |
-| en_fall_peak | at most 1.98 V | 1.8161 V | slow vdd=3.0 | met on the schematic |
-| en_fall_lift | at most 20 mV | 15.477 mV | fast vdd=5.5 | met on the schematic |
-| en_restart_vout | at least 1.62 V | 1.7049 V | tt vdd=5.5 | met on the schematic |
-| en_restart_peak | at most 1.98 V | 1.8168 V | slow vdd=3.0 | met on the schematic |
-| en_restart_shunt | at most 10 uA | 0.34042 uA | fast vdd=3.0 | met on the schematic |
-| load_apply_hot | at least 1.62 V | 1.6349 V | fast vdd=3.0 | met on the schematic |
-| load_apply_peak | at most 1.98 V | 1.7952 V | slow | met on the schematic |
-| model_grid | at least 1.62, at most 1.98 V | 1.8343 V | tt | met on the schematic |
-| load_small_min | at least 1.62 V | 1.6717 V | tt | met on the schematic |
-| load_small_max | at most 1.98 V | 1.9233 V | slow | met on the schematic |
-| line_step_min | at least 1.62 V | 1.6614 V | fast iload=0 vdd=3.0 | met on the schematic |
-| line_step_max | at most 1.98 V | 1.9532 V | fast iload=0 vdd=3.0 | met on the schematic |
-| psrr_peak | at least 0 dB | -0.21429 dB | slow iload=0.005 | missed on the schematic |
-| loop_pm_mid | at least 45 deg | 83.624 deg | fast iload=5e-05 | met on the schematic |
-| load_apply_margin | at least 1.64 V | 1.6229 V | tt vdd=3.0 | missed on the schematic |
-| load_peak_margin | at most 1.96 V | 1.8079 V | slow vdd=5.5 | met on the schematic |
-| load_release_margin | at most 1.96 V | 1.9441 V | fast vdd=3.0 | met on the schematic |
+| trim_low_pins | at most 1 uA | 0.045137 uA | fast | met on the schematic |
+| trim_high_pins | at most 1 uA | 0.18241 uA | fast | met on the schematic |
+| second_state_exit | at least 1.62, at most 1.98 V | 1.7627 V | tt vdd=3.0 | met on the schematic |
+| enable_vref_peak | at most 5 % | 0.0032678 % | fast vdd=5.5 | met on the schematic |
+| op_vs_tran | at most 2 mV | 0.0017 mV | slow | met on the schematic |
+| line_reg_mismatch | at most 15 mV | 4.683 mV | tt iload=0.001 sample 13 | met on the schematic |
+| en_fall_vout | at least 1.62 V | 1.721 V | tt vdd=5.5 | met on the schematic |
+| en_fall_shunt | at most 10 uA | 0.053684 uA | fast vdd=3.0 | met on the schematic |
+| en_fall_junction | at most 0.3 V | 1.0829 V | slow vdd=5.5 | missed on the schematic |
+| en_fall_peak | at most 1.98 V | 1.8394 V | slow vdd=3.0 | met on the schematic |
+| en_fall_lift | at most 20 mV | 8.424 mV | fast vdd=5.5 | met on the schematic |
+| en_restart_vout | at least 1.62 V | 1.7246 V | fast vdd=3.0 | met on the schematic |
+| en_restart_peak | at most 1.98 V | 1.8402 V | slow vdd=3.0 | met on the schematic |
+| en_restart_shunt | at most 10 uA | 0.33271 uA | fast vdd=3.0 | met on the schematic |
+| load_apply_hot | at least 1.62 V | 1.6314 V | fast vdd=3.0 | met on the schematic |
+| load_apply_peak | at most 1.98 V | 1.8195 V | slow | met on the schematic |
+| model_grid | at least 1.62, at most 1.98 V | 1.8518 V | slow | met on the schematic |
+| load_small_min | at least 1.62 V | 1.6821 V | fast | met on the schematic |
+| load_small_max | at most 1.98 V | 1.9452 V | slow | met on the schematic |
+| line_step_min | at least 1.62 V | 1.6628 V | fast iload=0 vdd=3.0 | met on the schematic |
+| line_step_max | at most 1.98 V | 1.9714 V | slow iload=0 vdd=3.0 | met on the schematic |
+| psrr_peak | at least 0 dB | -0.20877 dB | slow iload=0.005 | missed on the schematic |
+| loop_pm_mid | at least 45 deg | 83.415 deg | fast iload=5e-05 | met on the schematic |
+| load_apply_margin | at least 1.64 V | 1.6314 V | fast vdd=3.0 | missed on the schematic |
+| load_peak_margin | at most 1.96 V | 1.832 V | slow vdd=5.5 | met on the schematic |
+| load_release_margin | at most 1.96 V | 1.9463 V | slow vdd=3.0 | met on the schematic |
 
-Every load, supply-step, small-load and phase-margin row is met at every corner, and so is every EN row but en_fall_junction. The missed rows are listed in signoff/pending with their reasons, together with the two stretch rows. load_apply_margin is the 20 mV margin that the load-step design aims at inside the window, and the dip at tt and 3.0 V, 1.6229 V, is only 2.9 mV inside the limit. psrr_peak is VDDH ripple passed to VOUT amplified by up to 0.21 dB at 5 mA above 300 kHz. en_fall_junction is the reference divider's upper clamp, a p+ junction that is forward-biased for a moment when EN falls. line_reg_mismatch misses in two mismatch samples, where the DC sweep lands on a false state of the resistor model at single supply points (doc/notes/en_restart.md). The reworked loop is described in doc/notes/vdc_ea.md and the restart in doc/notes/en_restart.md.
+Every supply-step, small-load and phase-margin row is met at every corner, and so is every load-step row but load_apply_margin and every EN row but en_fall_junction. The missed rows are listed in signoff/pending with their reasons, together with the two stretch rows. load_apply_margin is the 20 mV margin that the load-step design aims at inside the window; the dip at fast and 3.0 V, 1.6314 V, is 11.4 mV inside the window and 8.6 mV short of the row's 1.64 V, and the dip at tt and 3.0 V, 1.6465 V, meets it. psrr_peak is VDDH ripple passed to VOUT amplified by up to 0.21 dB at 5 mA above 300 kHz. en_fall_junction is the reference divider's upper clamp, a p+ junction that is forward-biased for a moment when EN falls. line_reg_mismatch is met in all 20 samples (1.84 to 4.68 mV) since the line bench ramps the supply in a transient from rest in place of its DC sweep, which had landed on false states of the resistor model in two samples (doc/notes/dc_convergence.md). The reworked loop is described in doc/notes/vdc_ea.md and the restart in doc/notes/en_restart.md.
 
 ## Ports
 
@@ -102,7 +102,7 @@ Every load, supply-step, small-load and phase-margin row is met at every corner,
 
 TEST_EN must stay low while VDDH ramps, while EN is low, and until 50 us after both VDDH and EN are up. The controller runs from VOUT, so before then its flops may hold any state, and only TEST_EN low clears them.
 
-When EN falls, the loop keeps regulating on its held reference and a local bias drawn from VOUT for a ride-through time of 8.6 to 19 us (hand runs, doc/notes/en_restart.md), so a short EN glitch leaves the SRAM supplied. After that the pass device, the bias and the overload paths are off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF at no load) and through the load. We chose this so that the SRAM is not dumped through a switch. An SRAM that must lose its contents on disable needs a discharge of its own. When EN rises after a longer low time, the loop restarts from the decayed VOUT and ramps it back with the reference. In the CI run of commit d7837e1 (schematic), a 300 ns EN low pulse kept VOUT between 1.7020 and 1.8161 V and pulses of 3 us and 30 us between 1.7050 and 1.8168 V (the floor read only while VOUT was still regulated), and the overvoltage shunt stayed below 0.35 uA at every corner and at 3.0 and 5.5 V (rows en_fall_* and en_restart_*).
+When EN falls, the loop keeps regulating on its held reference and a local bias drawn from VOUT for a ride-through time of 8.6 to 19 us (hand runs, doc/notes/en_restart.md), so a short EN glitch leaves the SRAM supplied. After that the pass device, the bias and the overload paths are off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF at no load) and through the load. We chose this so that the SRAM is not dumped through a switch. An SRAM that must lose its contents on disable needs a discharge of its own. When EN rises after a longer low time, the loop restarts from the decayed VOUT and ramps it back with the reference. In the CI run of commit 93b4629 (schematic), a 300 ns EN low pulse kept VOUT between 1.7210 and 1.8394 V and pulses of 3 us and 30 us between 1.7246 and 1.8402 V (the floor read only while VOUT was still regulated), and the overvoltage shunt stayed below 0.34 uA at every corner and at 3.0 and 5.5 V (rows en_fall_* and en_restart_*).
 
 ## Test mode
 
@@ -139,13 +139,7 @@ A hand calculation uses R = 80 kOhm. M1 and M2 run in moderate inversion, so the
 | hand, 27 C | 0.94 uA | 2.21 V | 1.44 V |
 | tt, 27 C, 5.0 V | 0.979 uA | 2.259 V | 1.469 V |
 
-The tt row is from benches/block/core_op.sp (schematic, run on commit a482120). Over temperature, the drift bench of the CI run of commit 7ee11d4 gave these figures on the repaired schematic netlists, at each corner's supply. The drawn core's figures follow below.
-
-| Process | I_ref at 27 C | VREF at 27 C | VREF, -40 to 125 C | Drift |
-|---|---|---|---|---|
-| tt, 5.0 V | 0.984 uA | 2.2304 V | 2.2289 to 2.2678 V | 105.7 ppm/C |
-| ss, 3.0 V | 0.847 uA | 2.2576 V | 2.2535 to 2.2996 V | 123.6 ppm/C |
-| ff, 5.5 V | 1.171 uA | 2.2117 V | 2.2117 to 2.2658 V | 148.1 ppm/C |
+The tt row is from benches/block/core_op.sp (schematic, run on commit a482120). The figures over temperature follow the drawn core's layout below.
 
 ## Layout of the core
 
@@ -153,15 +147,20 @@ The core is drawn by layout/vdc_core.tcl, which `make layout` runs in Magic with
 
 ![vdc_core layout](doc/vdc_core_layout.png)
 
-`signoff run signoff/vdc_core.toml` checks the drawn core on its own (DRC in KLayout and Magic, LVS in netgen against ip/vdc_core.sp, and the drift row on signoff's own extraction). The build then stamps the extracted netlist for each corner (scripts/xhigh_repair.py), and the whole-macro configuration simulates that netlist in place of the schematic.
+`signoff run signoff/vdc_core.toml` checks the drawn core on its own (DRC in KLayout and Magic, LVS in netgen against ip/vdc_core.sp, and the drift rows on signoff's own extraction). The build then stamps the extracted netlist for each corner (scripts/xhigh_repair.py), and the whole-macro configuration simulates that netlist in place of the schematic. ngspice drops the temperature coefficient of the res_xhigh_po body, so the stamp scales each body's length by 1 + tc1 (T - 25) + tc2 (T - 25)^2 with the kit card's body coefficient, tc1 = -1.47e-3 /K and tc2 = 2.7e-6 /K^2 about 25 C, at every corner, and the drift bench does the same at each of its temperatures. Every figure below uses that coefficient.
 
-In the same CI run, `signoff run signoff/vdc_core.toml` ended SIGNOFF PASS: no DRC error in KLayout or Magic, 50 devices and 7 ports match in LVS, 817 fF of extracted wiring capacitance on a cell of 32,927 um2, and the planted layout fault caught by LVS. Its drift bench gave these figures on the extracted core, with the divider from its schematic, each res_xhigh_po restamped at every temperature (tag extracted).
+In the CI run of commit 93b4629, `signoff run signoff/vdc_core.toml` ended SIGNOFF PASS: no DRC error in KLayout or Magic, 50 devices and 7 ports match in LVS, 818 fF of extracted wiring capacitance on a cell of 32,927 um2, and the planted layout fault caught by LVS. Its drift bench gave these figures on the extracted core, with the divider from its schematic, each res_xhigh_po restamped at every temperature, at both ends of the supply (tag extracted; rows ref_drift_extracted and ref_drift_supply_ends).
 
-| Corner | I_ref at 27 C | VREF at 27 C | VREF, -40 to 125 C | Drift |
-|---|---|---|---|---|
-| tt, 5.0 V | 0.984 uA | 2.2305 V | 2.2290 to 2.2678 V | 105.6 ppm/C |
-| ss, 3.0 V | 0.847 uA | 2.2576 V | 2.2535 to 2.2993 V | 123.1 ppm/C |
-| ff, 5.5 V | 1.171 uA | 2.2118 V | 2.2118 to 2.2658 V | 148.0 ppm/C |
+| Corner | VDDH | I_ref at 27 C | VREF at 27 C | VREF, -40 to 125 C | Drift |
+|---|---|---|---|---|---|
+| tt | 3.0 V | 0.980 uA | 2.2589 V | 2.2504 to 2.2960 V | 122.3 ppm/C |
+| tt | 5.5 V | 0.984 uA | 2.2600 V | 2.2514 to 2.2976 V | 124.0 ppm/C |
+| ss, resistors and capacitors high, -40 C corner | 3.0 V | 0.845 uA | 2.2847 V | 2.2649 to 2.3308 V | 174.9 ppm/C |
+| ss, resistors and capacitors high, -40 C corner | 5.5 V | 0.850 uA | 2.2860 V | 2.2659 to 2.3328 V | 177.4 ppm/C |
+| ff, resistors and capacitors low, 125 C corner | 3.0 V | 1.165 uA | 2.2424 V | 2.2415 to 2.2670 V | 68.8 ppm/C |
+| ff, resistors and capacitors low, 125 C corner | 5.5 V | 1.169 uA | 2.2435 V | 2.2425 to 2.2684 V | 69.9 ppm/C |
+
+The whole-macro rows run the same bench on the same extracted netlist: ref_drift at each corner's own supply (123.6 ppm/C at tt and 5.0 V, 174.9 at slow and 3.0 V, 69.9 at fast and 5.5 V), and the stretch row ref_drift_typical_supply at 5.0 V (123.6, 176.8 and 69.7 ppm/C). VREF is not equal at the two ends of the range: at 5.5 V it is highest at -40 C at every corner (2.2976, 2.3328 and 2.2684 V at tt, slow and fast) and lowest at 75 C at tt, at 100 to 125 C at slow and at 50 C at fast (2.2514, 2.2659 and 2.2425 V).
 
 ## Using it
 
@@ -176,7 +175,7 @@ The project needs ngspice 45, Yosys, Icarus Verilog, Magic, netgen, KLayout, Pyt
 | `make sweeps` | runs the sweeps that are too long for CI (load edges and decoupling, slow supply ramps, 5 C temperature steps, output noise) into build/sweeps, outside CI (doc/sweeps.md) |
 | `make plots` | draws the datasheet's curves into doc/datasheet from a sign-off run (RUN, by default build/signoff/vdc) and the sweeps |
 
-`.ci/run` installs from Debian's packages whatever tool is missing, names what only the machine image provides, and then calls `make check`. The run of commit d7837e1 took 2979 s on 8 cores. The whole-macro sign-off takes most of it, and within that the line bench's 20 mismatch samples, the 0.5 V supply steps (about 5 minutes a run) and the load steps at the 2 ns step (about 10 minutes a run at both ends of the supply) are the longest. `make models` writes the model headers that the block benches in benches/block include.
+`.ci/run` installs from Debian's packages whatever tool is missing, names what only the machine image provides, and then calls `make check`. The run of commit 93b4629 took 1863 s on 8 cores; the whole-macro sign-off took 1758 s of it. The run of commit b690837 did not finish within CI's 7200 s, and three changes brought the time down: ngspice's KLU solver, time steps of 5 ns for the load steps and 10 ns for the supply steps, each within 1 mV of half the step (doc/notes/dynamic_benches.md), and the line bench as a 20 ms supply ramp in one transient in place of a DC sweep that needed gmin stepping at each of its 51 points (doc/notes/dc_convergence.md). `make models` writes the model headers that the block benches in benches/block include.
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # Sweeps beyond CI
 
-`make sweeps` runs the sweeps of benches/sweeps/sweeps.toml, which take too long for CI, at the corners of the specification: tt (5.0 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 5.5 V, 125 C). Every bench simulates the whole macro with the extracted core and the other blocks' schematics, and every figure here is tagged schematic with the extracted core unless it says otherwise. Misses are recorded as they came. The load-edge and supply-step sweeps were rerun on the final loop. The supply-ramp, temperature and noise sweeps below are from an earlier commit and were not rerun after the loop changed, so they describe the previous error amplifier.
+`make sweeps` runs the sweeps of benches/sweeps/sweeps.toml, which take too long for CI, at the corners of the specification: tt (5.0 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 5.5 V, 125 C). Every bench simulates the whole macro with the extracted core and the other blocks' schematics, and every figure here is tagged schematic with the extracted core unless it says otherwise. Misses are recorded as they came. The load-edge and supply-step sweeps were rerun on the final loop. The temperature sweep was rerun on commit 37ac4a2, with the res_xhigh_po repair at the kit card's body coefficient and M13 at 1.15/5.7 um. The supply-ramp and noise sweeps below are from an earlier commit and were not rerun after the loop and the reference changed, so they describe the previous error amplifier and the former res_xhigh_po coefficient.
 
 ## Supply ramps
 
@@ -51,15 +51,15 @@ Every step of 1 to 5 mA over 1 us stays in the window.
 
 ## Temperature in 5 C steps
 
-benches/sweeps/temp_fine.py repeats the trim bench with 34 temperatures in place of three: the code is chosen at 27 C and 4.0 V with no load, and VOUT is then taken at every 5 C from -40 to 125 C, at 3.0, 4.0 and 5.5 V and the corner's own supply, with 0 and 5 mA. Run on commit ae63afa.
+benches/sweeps/temp_fine.py repeats the trim bench with 34 temperatures in place of three: the code is chosen at 27 C and 4.0 V with no load, and VOUT is then taken at every 5 C from -40 to 125 C, at 3.0, 4.0 and 5.5 V and the corner's own supply, with 0 and 5 mA. Run on commit 37ac4a2 (`signoff sim benches/sweeps/sweeps.toml temp_fine --corner tt,slow,fast -j 3`, 13 minutes).
 
 | Corner | Trim code | VOUT lowest | VOUT highest | The model's grid, same corner |
 |---|---|---|---|---|
-| tt | 10 | 1.7984 V | 1.8378 V | 1.7980 to 1.8355 V |
-| slow | 9 | 1.7879 V | 1.8284 V | 1.7874 to 1.8278 V |
-| fast | 10 | 1.7844 V | 1.8393 V | 1.7835 to 1.8363 V |
+| tt | 9 | 1.7857 V | 1.8253 V | 1.7856 to 1.8252 V |
+| slow | 9 | 1.7969 V | 1.8533 V | 1.7966 to 1.8518 V |
+| fast | 10 | 1.8092 V | 1.8349 V | 1.8092 to 1.8336 V |
 
-Every point lies in the 1.62 to 1.98 V window. The last column is the model's own grid (0.25 V, 5 C and 0.5 mA steps, tag model) from the model bench's runs in doc/notes/vdc_model.md, whose ends lie within 3 mV of the transistors' (the grid covers more supplies and loads, so the two sets of points are not the same).
+Every point lies in the 1.62 to 1.98 V window. The last column is the model's own grid (0.25 V, 5 C and 0.5 mA steps, tag model) from the model bench of the CI run of commit 93b4629 (doc/notes/vdc_model.md), whose ends lie within 2 mV of the transistors' (the grid covers more supplies and loads, so the two sets of points are not the same).
 
 ## Output noise
 

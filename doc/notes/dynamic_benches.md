@@ -74,3 +74,15 @@ The supply rejection is 35 to 38 dB at 1 kHz at every corner and load, and it is
 The margins at 50 uA and 500 uA (81 to 88 deg) sit well above the no-load margin of loop_pm (58.5 to 68.5 deg). The VFB probe sets them, while the PG probe's crossover rises from about 0.8 MHz at 50 uA to 6 to 8 MHz at 500 uA with at least 85 deg of margin.
 
 The missed rows are listed in signoff/pending.
+
+## Time steps since commit cb4aee3
+
+The CI run of commit b690837 did not finish within CI's 7200 s, and the load and supply steps at the 2 ns step were a large part of it. Single runs (`signoff sim signoff/vdc.toml BENCH --corner CORNER`, schematic, extracted core) showed that longer steps keep each extreme within 1 mV of half the step, so the benches now take these:
+
+| Bench | Step | Against half the step, largest move of any extreme |
+|---|---|---|
+| load_step | 5 ns | 0.5 mV against 2.5 ns at tt and 3.0 V and at slow and 5.5 V; 0.42 mV against 2 ns at fast and 3.0 V (10 ns moved the fast dip by 1.6 mV) |
+| load_small | 5 ns | 0.3 mV against 2.5 ns at tt; 0.5 mV against 2 ns at tt and fast |
+| line_step | 10 ns | 0.7 mV against 5 ns at tt (3.0 V, no load), slow (5.5 V, 5 mA) and fast (3.0 V, 5 mA) |
+
+en_fall and en_restart keep their 10 ns step, since 20 ns moved en_fall's peak at slow and 5.5 V by 1.2 mV. The figures above this section were taken at the 2 ns step.

@@ -126,4 +126,12 @@ A longer M13 raises its overdrive, which grows with I_ref/(mu R) and so with tem
 | 6.5 um | 76.4 ppm/C | 117.9 ppm/C | 111.8 ppm/C | 2.2916 V | 2.3506 V | 2.3195 V |
 | before, M13 5 um with the former coefficient (extracted) | 105.6 ppm/C | 123.1 ppm/C | 148.0 ppm/C | 2.2305 V (5.0 V) | 2.2993 V | 2.2658 V |
 
-Every length from 5.5 um meets the row, and 6.5 um gives the lowest drift, but VREF at the corners' own temperatures rises with the length, and the rows at trim code 8 (load and supply steps, EN pulses, open TRIM pins) see that shift at about 0.78 times in VOUT. At 6.5 um VOUT at fast would rise about 42 mV, past the margin of load_release_margin. We took 5.7 um, where VREF at fast and 125 C is within 2 mV of its earlier value, and VREF at tt (27 C) and at slow (-40 C) is about 30 mV higher, which puts VOUT at code 8 about 23 mV higher there. The single benches at the three corners before the CI run (`signoff sim signoff/vdc.toml BENCH --corner CORNER` for load_step, line_step, load_small, en_fall and en_restart) kept every row met that had been met. The tightest is line_step_max at slow and 3.0 V, 1.9709 V against 1.98 V.
+Every length from 5.5 um meets the row, and 6.5 um gives the lowest drift, but VREF at the corners' own temperatures rises with the length, and the rows at trim code 8 (load and supply steps, EN pulses, open TRIM pins) see that shift at about 0.78 times in VOUT. At 6.5 um VOUT at fast would rise about 42 mV, past the margin of load_release_margin. We took 5.7 um, where VREF at fast and 125 C is within 2 mV of its earlier value, and VREF at tt (27 C) and at slow (-40 C) is about 30 mV higher, which puts VOUT at code 8 about 23 mV higher there. The CI run of commit 93b4629 (`.ci/run` on a clean clone) read the drawn core at 3.0 and 5.5 V (extracted):
+
+| Corner | Drift at 3.0 V | Drift at 5.5 V | VREF at 27 C, 5.5 V | VREF, -40 to 125 C, 5.5 V |
+|---|---|---|---|---|
+| tt | 122.32 ppm/C | 123.97 ppm/C | 2.2600 V | 2.2514 to 2.2976 V |
+| slow | 174.90 ppm/C | 177.41 ppm/C | 2.2860 V | 2.2659 to 2.3328 V |
+| fast | 68.76 ppm/C | 69.91 ppm/C | 2.2435 V | 2.2425 to 2.2684 V |
+
+ref_drift_supply_ends is met at every corner and both supply ends, with 72.6 ppm/C to spare at slow and 5.5 V, and ref_drift reads 174.9 ppm/C at worst. VREF is highest at -40 C at every corner, so the two ends are not equal. In the same run every whole-macro row that had been met stayed met. The tightest is line_step_max at slow and 3.0 V, 1.9714 V against 1.98 V. Of the listed rows, load_apply_margin moved from 1.6229 V (tt, 3.0 V) to 1.6314 V (fast, 3.0 V), psrr_peak from -0.214 to -0.209 dB and psrr_100k_stretch from 0.161 to 0.192 dB, all against the run of commit d7837e1 with the former coefficient. drift_typical_supply_stretch reads 176.8 ppm/C at slow and 5.0 V; with the card's coefficient and M13 at 5 um the drift bench read 247.8 and 250.2 ppm/C at slow and 3.0 and 5.5 V (above), so the longer M13 lowers it.

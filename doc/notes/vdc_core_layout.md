@@ -37,17 +37,18 @@ The ports are labelled on metal2 patches at the top ends of their spines, in the
 
 ## Results
 
-From `signoff run signoff/vdc_core.toml` at commit 0d11a6e (SIGNOFF PASS):
+From `signoff run signoff/vdc_core.toml` in `.ci/run` on a clean clone of commit 93b4629 (SIGNOFF PASS), with M13 at 1.15/5.7 um and the repair at the kit card's body coefficient:
 
 | Check | Result |
 |---|---|
 | DRC | no error in the kit's KLayout deck or in Magic's full rules |
 | LVS | 50 devices and 7 ports match |
-| Extraction | capacitance only, 817 fF of wiring capacitance in all |
-| ref_drift_extracted | 105.59, 123.12 and 147.99 ppm/C at tt, slow and fast (extracted), limit 250 |
+| Extraction | capacitance only, 817.9 fF of wiring capacitance in all |
+| ref_drift_extracted | 123.62, 174.90 and 69.91 ppm/C at tt, slow and fast, each at its corner's supply (extracted), limit 250 |
+| ref_drift_supply_ends | 122.32 and 123.97 ppm/C at tt, 174.90 and 177.41 ppm/C at slow, 68.76 and 69.91 ppm/C at fast, at 3.0 and 5.5 V (extracted), limit 250 |
 | fault k_unit_source_on_vss | caught by LVS |
 
-The same bench on the schematic with its wire loads gives 105.65, 123.60 and 148.11 ppm/C (schematic, signoff/vdc.toml's drift bench on netlists stamped from the schematic with its wire loads at commit 9951411).
+The figures of the rest of this section are older. They were taken with M13 at 1.15/5 um and with the repair's former coefficient, which was 1.7 times the kit's (doc/notes/vdc_core.md, "Drift with the kit's res_xhigh_po coefficient"), and were not run again. Then the same bench on the schematic with its wire loads gave 105.65, 123.60 and 148.11 ppm/C against 105.59, 123.12 and 147.99 ppm/C extracted (signoff/vdc.toml's drift bench on netlists stamped from the schematic with its wire loads at commit 9951411, and the extraction of commit 0d11a6e).
 
 The wiring capacitance is larger than the schematic's estimates, mostly because a net that leaves its row runs on a spine and on tracks out to the margin:
 
