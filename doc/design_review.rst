@@ -415,3 +415,9 @@ otherwise, and the README's results table gives the figures of the final CI run.
      - moderate
      - The card's body coefficient; M13 lengthened to 1.15/5.7 um.
      - ``drift`` (rows ``ref_drift``, ``ref_drift_supply_ends``), ``sheet``
+   * - 15
+     - The datasheet allowed over 200 pF, promised supply steps at any trim code and a floor
+       through a 30 us EN pulse.
+     - minor
+     - Words only: 200 pF as compensated, steps at code 8, long pulses as restarts.
+     - datasheet, README

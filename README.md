@@ -102,7 +102,7 @@ Every supply-step, small-load and phase-margin row is met at every corner, and s
 
 TEST_EN must stay low while VDDH ramps, while EN is low, and until 50 us after both VDDH and EN are up. The controller runs from VOUT, so before then its flops may hold any state, and only TEST_EN low clears them.
 
-When EN falls, the loop keeps regulating on its held reference and a local bias drawn from VOUT for a ride-through time of 8.6 to 19 us (hand runs, doc/notes/en_restart.md), so a short EN glitch leaves the SRAM supplied. After that the pass device, the bias and the overload paths are off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF at no load) and through the load. We chose this so that the SRAM is not dumped through a switch. An SRAM that must lose its contents on disable needs a discharge of its own. When EN rises after a longer low time, the loop restarts from the decayed VOUT and ramps it back with the reference. In the CI run of commit 93b4629 (schematic), a 300 ns EN low pulse kept VOUT between 1.7210 and 1.8394 V and pulses of 3 us and 30 us between 1.7246 and 1.8402 V (the floor read only while VOUT was still regulated), and the overvoltage shunt stayed below 0.34 uA at every corner and at 3.0 and 5.5 V (rows en_fall_* and en_restart_*).
+When EN falls, the loop keeps regulating on its held reference and a local bias drawn from VOUT for a ride-through time of 8.6 to 19 us (hand runs, doc/notes/en_restart.md), so a short EN glitch leaves the SRAM supplied. After that the pass device, the bias and the overload paths are off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF at no load) and through the load. We chose this so that the SRAM is not dumped through a switch. An SRAM that must lose its contents on disable needs a discharge of its own. When EN rises after a longer low time, the loop restarts from the decayed VOUT and ramps it back with the reference. In the CI run of commit 93b4629 (schematic), a 300 ns EN low pulse kept VOUT between 1.7210 and 1.8394 V and a 3 us pulse above 1.7246 V. The 30 us pulse outlasts the ride-through, so it parks the converter and VOUT decays far below the window before the restart. VOUT stayed below 1.8402 V through both pulses and their restarts, and the overvoltage shunt stayed below 0.34 uA at every corner and at 3.0 and 5.5 V (rows en_fall_* and en_restart_*).
 
 ## Test mode
 

@@ -25,7 +25,7 @@ Every figure below says where it comes from. "Schematic, extracted core" is a tr
 | TEST_EN | input | 1.8 V logic | high allows test mode, low clears the controller |
 | TCK | input | 1.8 V logic | shift clock, rising edge, 10 MHz at most |
 | TDI | input | 1.8 V logic | serial data, sampled on the rising edge of TCK |
-| VOUT | output | 1.8 V | SRAM rail, 0 to 5 mA, 200 pF or more to VSS outside the macro |
+| VOUT | output | 1.8 V | SRAM rail, 0 to 5 mA, 200 pF to VSS outside the macro, the decoupling the loop is compensated for |
 | ATEST | output | 0 to VDDH | VREF or VFB in test mode, high impedance otherwise |
 
 The 1.8 V inputs feed the controller, which runs from VOUT. They were simulated with a source of 1.62 to 1.98 V through 50 ohm with 1 ns edges.
@@ -37,7 +37,7 @@ The 1.8 V inputs feed the controller, which runs from VOUT. They were simulated 
 | VDDH | 3.0 V | 5.5 V | static or ramped, see start-up |
 | Junction temperature | -40 C | 125 C | |
 | Load on VOUT | 0 mA | 5 mA | steady. Load changes are described under load steps. |
-| Decoupling on VOUT | 200 pF | | MIM or better, close to the macro |
+| Decoupling on VOUT | 200 pF | 200 pF | the value the loop is compensated for (more lowers its phase margin at light load, see load steps); MIM or better, close to the macro |
 | ATEST load | | 1 MOhm with 50 pF | the tester's input |
 | TCK rate | | 10 MHz | |
 
@@ -148,7 +148,7 @@ Loop gain at the feedback node by Tian's double injection, at tt with no load an
 
 EN high turns the converter on, and VOUT comes up as in the start-up curve once the core and the bias are ready. Raising EN at a steady supply with VOUT at 0 V is clean at every corner (row enable_peak).
 
-EN low clears the controller at once. The regulation loop rides through for 8.6 to 19 us on its held reference and a local bias drawn from VOUT, so a short EN glitch does not disturb the SRAM. A 300 ns low pulse keeps VOUT between 1.7210 and 1.8394 V, and pulses of 3 us and 30 us between 1.7246 and 1.8402 V, with the overvoltage shunt below 0.34 uA (rows en_fall_vout, en_fall_peak, en_fall_shunt, en_restart_vout, en_restart_peak and en_restart_shunt, CI run of commit 93b4629, no load). After the ride-through time the pass device, the bias and the overload paths turn off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF with no load) and through the load, so the SRAM is never dumped through a switch. An SRAM that must lose its contents on disable needs a discharge of its own. When EN rises after that, the loop restarts from the decayed VOUT and ramps it back with the reference, without overshoot.
+EN low clears the controller at once. The regulation loop rides through for 8.6 to 19 us on its held reference and a local bias drawn from VOUT, so a short EN glitch does not disturb the SRAM. A 300 ns low pulse keeps VOUT between 1.7210 and 1.8394 V, and a 3 us pulse above 1.7246 V. A pulse longer than the ride-through is a disable followed by a restart: the 30 us pulse of the rows parks the converter, and VOUT decays far below the window before EN returns. VOUT stays below 1.8402 V through both pulses and the restarts after them, with the overvoltage shunt below 0.34 uA (rows en_fall_vout, en_fall_peak, en_fall_shunt, en_restart_vout, en_restart_peak and en_restart_shunt, CI run of commit 93b4629, no load). After the ride-through time the pass device, the bias and the overload paths turn off, and VOUT is not discharged. It decays through the feedback divider (about 180 kOhm, so about 36 us on 200 pF with no load) and through the load, so the SRAM is never dumped through a switch. An SRAM that must lose its contents on disable needs a discharge of its own. When EN rises after that, the loop restarts from the decayed VOUT and ramps it back with the reference, without overshoot.
 
 The step of the amplifier output when the pass drive parks lifts VOUT by at most 8.4 mV (row en_fall_lift). Note that when EN falls, the reference divider's upper clamp is forward-biased for a moment (row en_fall_junction, up to 1.08 V at slow and 5.5 V, listed in signoff/pending).
 
@@ -209,7 +209,7 @@ The figures come from the function bench at each corner in the CI run of commit 
 
 The loop's unity-gain frequency is 60 to 100 kHz, so a fast load step is first carried by the decoupling capacitor. An undervoltage detector in the error amplifier pulls the pass gate directly and moves the amplifier output once VFB falls about 16 mV below the reference, and an overvoltage path with a shunt on VOUT catches a release.
 
-With the specification's 200 pF, the window is promised for load steps of up to 5 mA with edges of 1 us or slower, in either direction, at every corner and at 3.0 and 5.5 V (rows load_apply, load_apply_hot, load_apply_peak, load_release, load_small_min and load_small_max). It is also promised for VDDH steps of 0.5 V in 1 us anywhere in 3.0 to 5.5 V, at no load and 5 mA (rows line_step_min and line_step_max). The worst dip comes with 5 mA applied at fast and 3.0 V, 1.6314 V, where it leaves less than 20 mV to the bottom of the window (row load_apply_margin, listed in signoff/pending).
+With the specification's 200 pF, the window is promised for load steps of up to 5 mA with edges of 1 us or slower, in either direction, at every corner and at 3.0 and 5.5 V (rows load_apply, load_apply_hot, load_apply_peak, load_release, load_small_min and load_small_max). With trim code 8, the code that rows line_step_min and line_step_max run, it is also promised for VDDH steps of 0.5 V in 1 us anywhere in 3.0 to 5.5 V, at no load and 5 mA. A part trimmed to a higher code is not: at the slow corner (-40 C) with code 9, which the trim procedure picks there, a rising step of 0.5 V in 1 us at either end of the range (3.0 to 3.5 V, and 5.0 back to 5.5 V) with no load takes VOUT above 1.98 V, so that case fails. The worst dip comes with 5 mA applied at fast and 3.0 V, 1.6314 V, where it leaves less than 20 mV to the bottom of the window (row load_apply_margin, listed in signoff/pending).
 
 | Step (from 0) | Edge | Added decoupling | VOUT range, tt | VOUT range, fast |
 |---|---|---|---|---|
@@ -221,9 +221,9 @@ With the specification's 200 pF, the window is promised for load steps of up to 
 | 2 mA | 1 us | none | 1.6628 to 1.8721 V | 1.6789 to 1.9131 V |
 | 1 mA | 1 us | none | 1.6718 to 1.8740 V | 1.6831 to 1.9169 V |
 
-The figures come from `make sweeps` (doc/sweeps.md, run on commit 7716b08), each the lowest and highest VOUT from the first edge to 40 us after the second. A 5 mA edge of 100 ns needs more than 1.6 nF beside the 200 pF: with 800 pF its release stays in the window, but its dip is still 19 mV short with 1.6 nF, and that much decoupling slows the recovery after a release to more than 40 us. For SRAM activity that switches 5 mA faster than 1 us, we recommend limiting the current step per microsecond in the SRAM's own sequencing (for example, enabling banks in turn).
+The figures come from `make sweeps` (doc/sweeps.md, run on commit 7716b08), each the lowest and highest VOUT from the first edge to 40 us after the second. The rows with 800 pF and 1.6 nF show what decoupling buys against fast edges and are not an operating recommendation: the loop is compensated for 200 pF, and added decoupling lowers its phase margin at light load, below the specification's 45 degrees from 1 nF in all at the fast corner. A 5 mA edge of 100 ns needs more than 1.6 nF beside the 200 pF: with 800 pF its release stays in the window, but its dip is still 19 mV short with 1.6 nF, and that much decoupling slows the recovery after a release to more than 40 us. For SRAM activity that switches 5 mA faster than 1 us, we recommend limiting the current step per microsecond in the SRAM's own sequencing (for example, enabling banks in turn).
 
-A full VDDH step from 3.0 to 5.5 V in 1 us is not covered. VOUT overshoots to 1.99 to 2.05 V on the way up, and on the way down it falls to 1.50 to 1.61 V at tt and fast and to 0.50 V at slow with 5 mA, where the reference core loses its current (doc/sweeps.md). Keep supply slopes below 0.5 V/us.
+A full VDDH step from 3.0 to 5.5 V in 1 us is not covered. VOUT overshoots to 1.99 to 2.05 V on the way up, and on the way down it falls to 1.50 to 1.61 V at tt and fast and to 0.50 V at slow with 5 mA, where the reference core loses its current (doc/sweeps.md). Keep supply slopes below 0.5 V/us, and with that, as above, the window is promised at trim code 8 only; at the slow corner a part trimmed to code 9 leaves it on a rising 0.5 V step in 1 us at no load.
 
 ## Output noise
 
