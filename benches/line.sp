@@ -1,10 +1,10 @@
 * VOUT against supply at a fixed load, trim code 8: a slow supply ramp from 3.0 to 5.5 V
 * The ramp replaces a DC sweep, whose points each needed gmin stepping (about six minutes a run)
 * and at some points of mismatch samples landed on a false state of the res_xhigh_po divider.
-* At tt and 1 mA the DC sweep read 3.282 mV and this 20 ms ramp reads 3.617 mV: the supply's slope
-* couples into VOUT as an offset that builds up at the start of the ramp, and the figure takes it in,
-* so it reads the DC change plus a few tenths of a millivolt. The offset falls with the slope: ramps
-* of 1 ms and 2 ms read 5.2 and 2.6 mV more than the DC sweep. Halving the 5 us step to 2.5 us moves
+* At tt and 1 mA the DC sweep read 3.282 mV and this 20 ms ramp reads 3.617 mV. The excess over the
+* DC sweep scales with the supply's slope (ramps of 1 ms and 2 ms read 5.2 and 2.6 mV more), so the
+* figure is the DC change plus a few tenths of a millivolt that the slope adds; which inner node
+* carries that slope term was not probed. Halving the 5 us step to 2.5 us moves
 * the figure by 0.11, 0.13 and 0.07 mV at tt, slow and fast (3.617/3.508, 4.101/4.233, 5.413/5.479 mV).
 .include ip/vdc.sp
 .include benches/lib/loads.sp

@@ -70,4 +70,4 @@ The bench now starts the macro from rest at 3.0 V and ramps VDDH to 5.5 V over 2
 | ramp of 20 ms, 2.5 us step, tt / slow / fast | 3.508 / 4.233 / 5.479 mV |
 | ramp of 20 ms, 5 us step, tt, 20 mismatch samples | 1.840 to 4.683 mV |
 
-The supply's slope couples into VOUT as an offset that builds up at the start of the ramp and falls with the slope (5.2 mV over the DC figure at 1 ms, 2.6 mV at 2 ms), so the 20 ms ramp reads the DC change plus a few tenths of a millivolt. Halving the time step moves the figure by at most 0.13 mV. With no false state, every mismatch sample is inside the row, and line_reg_mismatch is met.
+The excess over the DC figure scales with the supply's slope (5.2 mV at 1 ms, 2.6 mV at 2 ms), so the 20 ms ramp reads the DC change plus a few tenths of a millivolt that the slope adds. Which inner node carries that slope term was not probed. Halving the time step moves the figure by at most 0.13 mV. With no false state, every mismatch sample is inside the row, and line_reg_mismatch is met.
