@@ -421,3 +421,9 @@ otherwise, and the README's results table gives the figures of the final CI run.
      - minor
      - Words only: 200 pF as compensated, steps at code 8, long pulses as restarts.
      - datasheet, README
+   * - 16
+     - The datasheet promised load steps at any trim code; at fast with code 10 a 5 mA release
+       overshoots 1.98 V.
+     - minor
+     - Words only: load and supply steps promised at code 8, failing codes named.
+     - datasheet, ``signoff/vdc.toml`` about texts

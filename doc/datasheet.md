@@ -209,7 +209,7 @@ The figures come from the function bench at each corner in the CI run of commit 
 
 The loop's unity-gain frequency is 60 to 100 kHz, so a fast load step is first carried by the decoupling capacitor. An undervoltage detector in the error amplifier pulls the pass gate directly and moves the amplifier output once VFB falls about 16 mV below the reference, and an overvoltage path with a shunt on VOUT catches a release.
 
-With the specification's 200 pF, the window is promised for load steps of up to 5 mA with edges of 1 us or slower, in either direction, at every corner and at 3.0 and 5.5 V (rows load_apply, load_apply_hot, load_apply_peak, load_release, load_small_min and load_small_max). With trim code 8, the code that rows line_step_min and line_step_max run, it is also promised for VDDH steps of 0.5 V in 1 us anywhere in 3.0 to 5.5 V, at no load and 5 mA. A part trimmed to a higher code is not: at the slow corner (-40 C) with code 9, which the trim procedure picks there, a rising step of 0.5 V in 1 us at either end of the range (3.0 to 3.5 V, and 5.0 back to 5.5 V) with no load takes VOUT above 1.98 V, so that case fails. The worst dip comes with 5 mA applied at fast and 3.0 V, 1.6314 V, where it leaves less than 20 mV to the bottom of the window (row load_apply_margin, listed in signoff/pending).
+With the specification's 200 pF and trim code 8, the code that the load-step rows run (load_apply, load_apply_hot, load_apply_peak, load_release, load_small_min and load_small_max), the window is promised for load steps of up to 5 mA with edges of 1 us or slower, in either direction, at every corner and at 3.0 and 5.5 V. With the same code, the code that rows line_step_min and line_step_max run, it is also promised for VDDH steps of 0.5 V in 1 us anywhere in 3.0 to 5.5 V, at no load and 5 mA. Neither promise is made for another code. At the codes that the trim procedure picks at the fast and slow corners, which raise the level that an overshoot starts from, these cases fail: at the fast corner (125 C) with code 10, releasing 5 mA over 1 us takes VOUT above 1.98 V at 3.0 and 5.5 V, and at the slow corner (-40 C) with code 9 the same release reaches 1.98 V at 3.0 V. A rising VDDH step of 0.5 V in 1 us at either end of the range (3.0 to 3.5 V, and 5.0 back to 5.5 V) with no load takes VOUT above 1.98 V at the slow corner with code 9 and at the fast corner with code 10, and at the fast corner with code 10 a held 5 mA does not keep it inside either. At code 8 the worst dip comes with 5 mA applied at fast and 3.0 V, 1.6314 V, where it leaves less than 20 mV to the bottom of the window (row load_apply_margin, listed in signoff/pending).
 
 | Step (from 0) | Edge | Added decoupling | VOUT range, tt | VOUT range, fast |
 |---|---|---|---|---|
@@ -223,7 +223,7 @@ With the specification's 200 pF, the window is promised for load steps of up to 
 
 The figures come from `make sweeps` (doc/sweeps.md, run on commit 7716b08), each the lowest and highest VOUT from the first edge to 40 us after the second. The rows with 800 pF and 1.6 nF show what decoupling buys against fast edges and are not an operating recommendation: the loop is compensated for 200 pF, and added decoupling lowers its phase margin at light load, below the specification's 45 degrees from 1 nF in all at the fast corner. A 5 mA edge of 100 ns needs more than 1.6 nF beside the 200 pF: with 800 pF its release stays in the window, but its dip is still 19 mV short with 1.6 nF, and that much decoupling slows the recovery after a release to more than 40 us. For SRAM activity that switches 5 mA faster than 1 us, we recommend limiting the current step per microsecond in the SRAM's own sequencing (for example, enabling banks in turn).
 
-A full VDDH step from 3.0 to 5.5 V in 1 us is not covered. VOUT overshoots to 1.99 to 2.05 V on the way up, and on the way down it falls to 1.50 to 1.61 V at tt and fast and to 0.50 V at slow with 5 mA, where the reference core loses its current (doc/sweeps.md). Keep supply slopes below 0.5 V/us, and with that, as above, the window is promised at trim code 8 only; at the slow corner a part trimmed to code 9 leaves it on a rising 0.5 V step in 1 us at no load.
+A full VDDH step from 3.0 to 5.5 V in 1 us is not covered. VOUT overshoots to 1.99 to 2.05 V on the way up, and on the way down it falls to 1.50 to 1.61 V at tt and fast and to 0.50 V at slow with 5 mA, where the reference core loses its current (doc/sweeps.md). Keep supply slopes below 0.5 V/us, and with that, as above, the window is promised at trim code 8 only; a part trimmed to code 9 at the slow corner or to code 10 at the fast corner leaves it on a rising 0.5 V step in 1 us.
 
 ## Output noise
 
