@@ -18,7 +18,7 @@ TEST_EN, TCK, TDI --> vdc_ctrl (1.8 V, powered from VOUT) --> 3 x vdc_ls --> SEL
 
 ## Results
 
-The table is from `.ci/run` on a clean clone of commit 93b4629 (2026-12-27). The latest run, `.ci/run` on a clean clone of commit 542af57 (2026-12-27, empty HOME), exited 0 in 1509 s on 8 cores: `signoff run signoff/vdc_core.toml` ended SIGNOFF PASS, and `signoff run signoff/vdc.toml` ended SIGNOFF OPEN, with 57 of the 60 rows met, the three others listed in signoff/pending and all three planted faults caught. scripts/results_table.py writes the same table from both runs, and the function, model, trim_open and drift benches printed the same figures in both, so the figures quoted below from the run of commit 93b4629 are those of the latest run too. The run of commit 93b4629 itself ended SIGNOFF FAIL on the faults check: under the planted divider fault the model bench stopped with an error where row model_grid had to miss, because its check of the divider ratio took the product's 0.65 as given (doc/notes/vdc_model.md, "Planted fault"). Commit 37ac4a2 reads that ratio from the divider's legs, and the commits after it change comments and documents only. The whole-macro benches simulate the drawn core's extracted netlist and every other block's schematic, so a transistor figure "on the schematic" carries the extracted core inside it. signoff prints the same words for the command benches that run no transistors: model_agreement and model_grid come from the real-number model against the transistors (tag model), logic_bench and logic_reset from the RTL and the synthesised gates in Icarus, and flow_* from the controller routed by the stock OpenROAD flow, timed by its own STA at its slow and fast corners. The rows named `ref_drift` and `sheet_*` run on the per-corner netlists with the res_xhigh_po repair, and signoff prints them as plain "met". Each figure is the worst over the corners (tt, slow at 3.0 V and -40 C, fast at 5.5 V and 125 C), the supplies, loads and mismatch samples that the row names. The table was written by scripts/results_table.py from that run's build/signoff/vdc/spec/table.md, and the datasheet (doc/datasheet.md) has the same rows with their conditions and tags.
+The table is from `.ci/run` on a clean clone of commit 93b4629 (2026-12-27). The latest run, `.ci/run` on a clean clone of commit 63737f9 (2026-12-27, empty HOME), exited 0 in 3901 s on 8 cores: `signoff run signoff/vdc_core.toml` ended SIGNOFF PASS, and `signoff run signoff/vdc.toml` ended SIGNOFF OPEN, with 57 of the 60 rows met, the three others listed in signoff/pending and all three planted faults caught. scripts/results_table.py writes the same table from both runs, and the function, model, trim_open and drift benches printed the same figures in both, so the figures quoted below from the run of commit 93b4629 are those of the latest run too. The run of commit 93b4629 itself ended SIGNOFF FAIL on the faults check: under the planted divider fault the model bench stopped with an error where row model_grid had to miss, because its check of the divider ratio took the product's 0.65 as given (doc/notes/vdc_model.md, "Planted fault"). Commit 37ac4a2 reads that ratio from the divider's legs, and the commits after it change comments, documents and the rows' descriptions only. The whole-macro benches simulate the drawn core's extracted netlist and every other block's schematic, so a transistor figure "on the schematic" carries the extracted core inside it. signoff prints the same words for the command benches that run no transistors: model_agreement and model_grid come from the real-number model against the transistors (tag model), logic_bench and logic_reset from the RTL and the synthesised gates in Icarus, and flow_* from the controller routed by the stock OpenROAD flow, timed by its own STA at its slow and fast corners. The rows named `ref_drift` and `sheet_*` run on the per-corner netlists with the res_xhigh_po repair, and signoff prints them as plain "met". Each figure is the worst over the corners (tt, slow at 3.0 V and -40 C, fast at 5.5 V and 125 C), the supplies, loads and mismatch samples that the row names. The table was written by scripts/results_table.py from that run's build/signoff/vdc/spec/table.md, and the datasheet (doc/datasheet.md) has the same rows with their conditions and tags.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -175,7 +175,7 @@ The project needs ngspice 45, Yosys, Icarus Verilog, Magic, netgen, KLayout, Pyt
 | `make sweeps` | runs the sweeps that are too long for CI (load edges and decoupling, slow supply ramps, 5 C temperature steps, output noise) into build/sweeps, outside CI (doc/sweeps.md) |
 | `make plots` | draws the datasheet's curves into doc/datasheet from a sign-off run (RUN, by default build/signoff/vdc) and the sweeps |
 
-`.ci/run` installs from Debian's packages whatever tool is missing, names what only the machine image provides, and then calls `make check`. The run of commit 542af57 took 1509 s on 8 cores; the whole-macro rows took 1292 s of it and its planted faults 190 s. The run of commit b690837 did not finish within CI's 7200 s, and three changes brought the time down: ngspice's KLU solver, time steps of 5 ns for the load steps and 10 ns for the supply steps, each within 1 mV of half the step (doc/notes/dynamic_benches.md), and the line bench as a 20 ms supply ramp in one transient in place of a DC sweep that needed gmin stepping at each of its 51 points (doc/notes/dc_convergence.md). `make models` writes the model headers that the block benches in benches/block include.
+`.ci/run` installs from Debian's packages whatever tool is missing, names what only the machine image provides, and then calls `make check`. The run of commit 63737f9 took 3901 s on 8 cores, the whole-macro rows 3358 s of it and its planted faults 495 s; the run of commit 542af57, with the same benches and circuits, took 1509 s, 1292 s and 190 s. Why the later run took longer was not looked into. The run of commit b690837 did not finish within CI's 7200 s, and three changes brought the time down: ngspice's KLU solver, time steps of 5 ns for the load steps and 10 ns for the supply steps, each within 1 mV of half the step (doc/notes/dynamic_benches.md), and the line bench as a 20 ms supply ramp in one transient in place of a DC sweep that needed gmin stepping at each of its 51 points (doc/notes/dc_convergence.md). `make models` writes the model headers that the block benches in benches/block include.
 
 ## Layout of the repository
 
